@@ -1,0 +1,50 @@
+* IF follower gain, swing and sink headroom
+
+* 0.69 mA peak gives about 0.2 V peak per side on the 290 ohm load
+.param isig=0.69m
+
+vdd VDD 0 {vdd}
+iref VDD IREF 50u
+
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+
+* QUAD OUTPUT CURRENT, ANTIPHASE
+iflp IFL_P 0 sin(1.4m {isig} 250meg)
+ifln IFL_N 0 sin(1.4m {-isig} 250meg)
+xload VDD 0 IFL_P IFL_N mixer_load
+
+* The buffer has a supply branch of its own so that its current can be read.
+vifsupply VDD VDD_IF 0
+xif VDD_IF 0 IFL_P IFL_N IF_P IF_N VB_N mixer_if_buffer
+
+* NEXT STAGE
+rnextp IF_P VGNEXT 1k
+rnextn IF_N VGNEXT 1k
+cnextp IF_P 0 0.5p
+cnextn IF_N 0 0.5p
+
+.tran 5p 12n 0 5p
+
+.control
+save v(if_p) v(if_n) v(ifl_p) v(ifl_n) vifsupply#branch @n.xif.xmsp.nsg13_lv_nmos[vsat]
+run
+
+* FIGURES, 4 TO 12 NS
+let ifsupply = vifsupply#branch*1e3
+let sinkmargin = @n.xif.xmsp.nsg13_lv_nmos[vsat]*1e3
+let ifdiff = v(if_p) - v(if_n)
+let ifldiff = v(ifl_p) - v(ifl_n)
+meas tran if_dc_v avg v(if_p) from=4n to=12n
+meas tran if_p_max_v max v(if_p) from=4n to=12n
+meas tran if_p_min_v min v(if_p) from=4n to=12n
+meas tran if_diff_max_v max ifdiff from=4n to=12n
+meas tran if_diff_min_v min ifdiff from=4n to=12n
+meas tran ifl_diff_max_v max ifldiff from=4n to=12n
+meas tran ifl_diff_min_v min ifldiff from=4n to=12n
+meas tran if_sink_margin_mv min sinkmargin from=4n to=12n
+meas tran if_supply_ma avg ifsupply from=4n to=12n
+let if_swing_v = (if_p_max_v - if_p_min_v)/2
+let if_gain_db = 20*log10((if_diff_max_v - if_diff_min_v)/(ifl_diff_max_v - ifl_diff_min_v))
+print if_swing_v if_gain_db
+.endc
+.end

@@ -1,0 +1,72 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ossicle import sim, tones, trim  # noqa: E402
+
+TESTER_VDD = 1.2
+TESTER_TEMP = 27
+TRIAL_CODES = (4, 8, 12)
+PIN = -20.0
+SMALL_PIN = -30.0
+P1DB_RANGE = (-20.0, 4.0)
+P1DB_RUNS = 6
+
+
+def twotone(header_text, paths, code, folder, name):
+    deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, PIN)
+    sim.run(deck, folder, name)
+    wave = tones.read_waveform(Path(folder) / "wave.txt")
+    return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)
+
+
+def one_tone_gain(header_text, paths, code, pin, folder):
+    """Gain from a 4 ns window after 5 ns of settling."""
+    deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, pin, tones=1, stop="9n", power=False)
+    sim.run(deck, folder, "p1db")
+    wave = tones.read_waveform(Path(folder) / "wave.txt")
+    rf = tones.phasor(wave["time"], wave["rfd"], 2.50e9, 5e-9, 4e-9)
+    if_ = tones.phasor(wave["time"], wave["ifd"], 0.25e9, 5e-9, 4e-9)
+    return 20 * math.log10(abs(if_) / abs(rf))
+
+
+def main():
+    paths = sim.environment()
+    work = paths["SIGNOFF_DIR"]
+
+    # PROCEDURE AT THE TESTER CONDITION
+    tester = sim.header(paths["SIGNOFF_HEADER"], vdd=TESTER_VDD, temp=TESTER_TEMP)
+    readings = []
+    for code in TRIAL_CODES:
+        figures = twotone(tester, paths, code, work / f"tester{code}", "twotone")
+        readings.append(figures["im3_watts"])
+        print(f"tester_iip3_code{code}_dbm = {figures['iip3_dbm']:.3f}")
+    code = trim.best_code(TRIAL_CODES, readings)
+    print(f"code = {code}")
+
+    # CODE HELD AT THE CORNER
+    corner = sim.header(paths["SIGNOFF_HEADER"])
+    figures = twotone(corner, paths, code, work / "held", "twotone")
+    print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    print(f"im3_side_high = {int(figures['im3_side'] == 'high')}")
+    print(f"gain_db = {figures['gain_db']:.3f}")
+
+    # COMPRESSION
+    small = one_tone_gain(corner, paths, code, SMALL_PIN, work / "small")
+    calls = iter(range(P1DB_RUNS))
+    result = tones.compression(lambda pin: one_tone_gain(corner, paths, code, pin, work / f"p1db{next(calls)}"),
+                               small, *P1DB_RANGE, runs=P1DB_RUNS)
+    print(f"small_gain_db = {small:.3f}")
+    print(f"p1db_dbm = {result['p1db_dbm']:.3f}")
+    print(f"expansion_db = {result['expansion_db']:.3f}")
+    print(f"p1db_above_range = {int(result['above_range'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was done. Figures come from ngspice runs of the
+schematic netlists at the typical corner unless a note says otherwise.
+
+IM3 of the quad sets IIP3 at every code
+---------------------------------------
+
+The first whole-mixer run gave IIP3 near +4 dBm at tt, and the code moved it by less than
+0.3 dB from code 0 to code 15, so the cancellation row reads -0.05 dB. The transconductor
+alone is not the limit: a DC sweep of the main and auxiliary pairs with their drains held
+gives +12.4 dBm at code 0 and a near-perfect null at code 8.
+
+Replacing the transconductor by ideal linear transconductance in a copy of the netlist left
+the quad, load and followers at +5.1 dBm with 150 fF at the Gm drains and +8.5 dBm with the
+devices' own capacitance only. The IM3 therefore comes from the current division at the
+switches' source node. The switches' source conductance follows the signal current, while
+the node capacitance (switch Cgs and junctions, main, auxiliary and bleed drains) does not,
+so a cubic term appears in quadrature with the fundamental. A quadrature term cannot be
+nulled by the real gm3 of the auxiliary pair, which is why the code does nothing.
+
+In the same experiment the back end reached +11.2 dBm with 16 um switches, +5.7 dBm with
+80 um switches, and +12.4 dBm with the full 2 mA per side through the quad and no bleed.
+The first cut keeps 40 um switches for gain and headroom. The row stays open after this
+first attempt. Candidate fixes are narrower switches with more quad current, and a phase
+shift on the auxiliary gates so that their IM3 can meet the quadrature term.
+
+Quad bias ran out of headroom at 1.08 V
+---------------------------------------
+
+VB_QUAD is the gate of a half-on switch replica stacked on a resistor at the Gm drain
+target. Its PMOS current source needs about 0.15 V, and at ss_cold the first sizes left it
+under 0.1 V, so the replica current and the Gm drain level fell. The PMOS master was
+widened to 80 um (near weak inversion), the replica current lowered to 25 uA, and the
+switches widened to 40 um. The saturation row now reads +23 mV at ss_cold.
+
+Main current 20 % low
+---------------------
+
+The first main replica was a plain diode, so it sat at Vds = Vgs (0.72 V) while the main
+devices sat near 0.3 V. Drain-induced barrier lowering at L = 0.13 um then left the main
+devices at 1.63 mA instead of 2 mA. The replica's drain is now held at the Gm drain level
+by a switch replica at the quad's rest density, as in a wide-swing cascode mirror.
+
+Bias drift after start-up in the self-test bins
+-----------------------------------------------
+
+The one-tone self-test first read -70 dBc at 200 MHz and -74 dBc at 350 MHz. These bins
+cannot hold any steady product of one tone and the LO, and a later window gave the same
+levels, so a slow drift was modulating the IF tone. The LO tail and the bleed devices kick
+their shared gate lines through Cgd when the LO starts, and those lines settled within the
+window. Each of the two now has its own rppd and cap_cmim filter, and the main and follower
+gate resistors were raised to 500 kohm, which brings the worst bin to -79.3 dBc. The self-test
+is still short of -85 dBc and stands in the pending list.

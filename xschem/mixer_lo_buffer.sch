@@ -1,0 +1,188 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {1 pF with 200 kohm, 200 ns} 450 -20 0 0 0.25 0.25 {}
+T {LO gates biased at VDD} 720 -20 0 0 0.25 0.25 {}
+T {220 ohm: 0.3 V peak per
+side at 3 mA with bcs} 980 -20 0 0 0.25 0.25 {}
+T {LO pair, fully steered by 0.3 V per side} 160 420 0 0 0.25 0.25 {}
+T {3 mA tail, 60 times
+MN0 of mixer_bias} 700 420 0 0 0.25 0.25 {}
+T {estimated wire loads} 1020 420 0 0 0.25 0.25 {}
+N 510 50 510 30 {lab=LO_P}
+N 510 110 510 130 {lab=LGP}
+N 510 200 510 180 {lab=LO_N}
+N 510 260 510 280 {lab=LGN}
+N 750 50 750 30 {lab=LGP}
+N 750 110 750 130 {lab=VDD}
+N 750 200 750 180 {lab=LGN}
+N 750 260 750 280 {lab=VDD}
+N 1010 70 1010 50 {lab=VDD}
+N 1010 130 1010 150 {lab=LOB_P}
+N 1010 220 1010 200 {lab=VDD}
+N 1010 280 1010 300 {lab=LOB_N}
+N 240 490 240 470 {lab=LOB_N}
+N 240 550 240 570 {lab=TAIL}
+N 240 520 310 520 {lab=VSS}
+N 480 490 480 470 {lab=LOB_P}
+N 480 550 480 570 {lab=TAIL}
+N 480 520 550 520 {lab=VSS}
+N 800 510 800 490 {lab=TAIL}
+N 800 570 800 590 {lab=VSS}
+N 800 540 870 540 {lab=VSS}
+N 1040 490 1040 470 {lab=LOB_P}
+N 1040 550 1040 570 {lab=VSS}
+N 1170 490 1170 470 {lab=LOB_N}
+N 1170 550 1170 570 {lab=VSS}
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=LO_P}
+C {devices/ipin.sym} 0 90 0 0 {name=p4 lab=LO_N}
+C {devices/opin.sym} 0 120 0 0 {name=p5 lab=LOB_P}
+C {devices/opin.sym} 0 150 0 0 {name=p6 lab=LOB_N}
+C {devices/ipin.sym} 0 180 0 0 {name=p7 lab=VB_N}
+C {sg13g2_pr/cap_cmim.sym} 510 80 0 0 {name=CIP
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 510 30 0 1 {name=l1 sig_type=std_logic lab=LO_P}
+C {devices/lab_pin.sym} 510 130 0 1 {name=l2 sig_type=std_logic lab=LGP}
+C {sg13g2_pr/cap_cmim.sym} 510 230 0 0 {name=CIN
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 510 180 0 1 {name=l3 sig_type=std_logic lab=LO_N}
+C {devices/lab_pin.sym} 510 280 0 1 {name=l4 sig_type=std_logic lab=LGN}
+C {sg13g2_pr/rppd.sym} 750 80 0 0 {name=RIP
+w=0.5u
+l=385u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=198k
+}
+C {devices/lab_pin.sym} 750 30 0 1 {name=l5 sig_type=std_logic lab=LGP}
+C {devices/lab_pin.sym} 750 130 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 750 230 0 0 {name=RIN
+w=0.5u
+l=385u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=198k
+}
+C {devices/lab_pin.sym} 750 180 0 1 {name=l7 sig_type=std_logic lab=LGN}
+C {devices/lab_pin.sym} 750 280 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1010 100 0 0 {name=RLP
+w=4u
+l=3.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=238.2
+}
+C {devices/lab_pin.sym} 1010 50 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1010 150 0 1 {name=l10 sig_type=std_logic lab=LOB_P}
+C {sg13g2_pr/rppd.sym} 1010 250 0 0 {name=RLN
+w=4u
+l=3.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=238.2
+}
+C {devices/lab_pin.sym} 1010 200 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1010 300 0 1 {name=l12 sig_type=std_logic lab=LOB_N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 520 0 0 {name=M1
+l=0.13u
+w=48u
+ng=24
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 520 0 0 {name=l13 sig_type=std_logic lab=LGP}
+C {devices/lab_pin.sym} 240 470 0 1 {name=l14 sig_type=std_logic lab=LOB_N}
+C {devices/lab_pin.sym} 240 570 0 1 {name=l15 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 310 520 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M2
+l=0.13u
+w=48u
+ng=24
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 520 0 0 {name=l17 sig_type=std_logic lab=LGN}
+C {devices/lab_pin.sym} 480 470 0 1 {name=l18 sig_type=std_logic lab=LOB_P}
+C {devices/lab_pin.sym} 480 570 0 1 {name=l19 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 550 520 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MT
+l=1u
+w=300u
+ng=60
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 540 0 0 {name=l21 sig_type=std_logic lab=TG}
+C {devices/lab_pin.sym} 800 490 0 1 {name=l22 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 800 590 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 870 540 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=W1
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 470 0 1 {name=l25 sig_type=std_logic lab=LOB_P}
+C {devices/lab_pin.sym} 1040 570 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1170 520 0 0 {name=W2
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1170 470 0 1 {name=l27 sig_type=std_logic lab=LOB_N}
+C {devices/lab_pin.sym} 1170 570 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RTF
+w=0.5u
+l=96u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=50k
+}
+N 800 730 800 710 {lab=VB_N}
+N 800 790 800 810 {lab=TG}
+C {devices/lab_pin.sym} 800 710 0 1 {name=l1029 sig_type=std_logic lab=VB_N}
+C {devices/lab_pin.sym} 800 810 0 1 {name=l1030 sig_type=std_logic lab=TG}
+T {tail gate filter, so the LO ripple on TAIL does not move VB_N} 760 670 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 760 0 0 {name=CTF
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X
+}
+N 1040 730 1040 710 {lab=TG}
+N 1040 790 1040 810 {lab=VSS}
+C {devices/lab_pin.sym} 1040 710 0 1 {name=l1031 sig_type=std_logic lab=TG}
+C {devices/lab_pin.sym} 1040 810 0 1 {name=l1032 sig_type=std_logic lab=VSS}
