@@ -30,6 +30,7 @@ crossings: netlists
 	  signoff sim signoff/mixer.toml $$bench --corner tt,ss_cold,ff_hot; \
 	  signoff sim signoff/mixer.toml $$bench --corner ss_cold --at temp=85; \
 	  signoff sim signoff/mixer.toml $$bench --corner ff_hot --at vdd=1.08; done
+	signoff sim signoff/mixer.toml crossing --corner ss_cold
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ xload VDD 0 IFL_P IFL_N mixer_load
 .tran 2p 8n 0 2p
 
 .control
-save v(xquad.qp) v(xquad.qn) vlosupply#branch
+save v(xquad.qp) v(xquad.qn) v(LOB_P) v(xlo.lgp) vlosupply#branch
 run
 
 * SWING AND SUPPLY, 4 TO 8 NS
@@ -35,10 +35,17 @@ meas tran qp_max_v max v(xquad.qp) from=4n to=8n
 meas tran qp_min_v min v(xquad.qp) from=4n to=8n
 meas tran qn_max_v max v(xquad.qn) from=4n to=8n
 meas tran qn_min_v min v(xquad.qn) from=4n to=8n
+* the buffer's own output and its input gate, to tell the coupling loss from the pair's
+meas tran lob_max_v max v(LOB_P) from=4n to=8n
+meas tran lob_min_v min v(LOB_P) from=4n to=8n
+meas tran lg_max_v max v(xlo.lgp) from=4n to=8n
+meas tran lg_min_v min v(xlo.lgp) from=4n to=8n
 meas tran lo_supply_ma avg losupply from=4n to=8n
 let lo_swing_p_v = (qp_max_v - qp_min_v)/2
 let lo_swing_n_v = (qn_max_v - qn_min_v)/2
 let lo_swing_v = lo_swing_p_v lt lo_swing_n_v ? lo_swing_p_v : lo_swing_n_v
-print lo_swing_p_v lo_swing_n_v lo_swing_v
+let lob_swing_v = (lob_max_v - lob_min_v)/2
+let lo_gate_swing_v = (lg_max_v - lg_min_v)/2
+print lob_swing_v lo_gate_swing_v lo_swing_p_v lo_swing_n_v lo_swing_v
 .endc
 .end

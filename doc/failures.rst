@@ -22,9 +22,10 @@ nulled by the real gm3 of the auxiliary pair, which is why the code does nothing
 
 In the same experiment the back end reached +11.2 dBm with 16 um switches, +5.7 dBm with
 80 um switches, and +12.4 dBm with the full 2 mA per side through the quad and no bleed.
-The first cut keeps 40 um switches for gain and headroom. The row stays open after this
-first attempt. Candidate fixes are narrower switches with more quad current, and a phase
-shift on the auxiliary gates so that their IM3 can meet the quadrature term.
+The first cut keeps 40 um switches for gain and headroom. Two further attempts are in the
+note "Cancellation attempts", and the row stays open after all three. Untried candidates are
+narrower switches with more quad current, and a phase shift on the auxiliary gates so that
+their IM3 can meet the quadrature term.
 
 Quad bias ran out of headroom at 1.08 V
 ---------------------------------------
@@ -53,3 +54,25 @@ their shared gate lines through Cgd when the LO starts, and those lines settled 
 window. Each of the two now has its own rppd and cap_cmim filter, and the main and follower
 gate resistors were raised to 500 kohm, which brings the worst bin to -79.3 dBc. The self-test
 is still short of -85 dBc and stands in the pending list.
+
+LO swing short of 0.3 V at ff_hot
+---------------------------------
+
+The LO buffer reaches 0.31 V peak per side at the quad gates at tt and 0.32 V at ss_cold, but
+only 0.27 V at ff_hot, against the budget of 0.3 V at both corners (lo_swing leaf bench,
+``signoff sim signoff/mixer.toml lo_swing --corner X``, schematic, 24 December 2026). At
+ff_hot the buffer output's mean sits 0.37 V below VDD, which is half the tail current times
+the load, so a fully steered buffer would swing 0.37 V peak per side. It swings 0.31 V at its
+own output. The pair's gates swing 0.27 V per side, while its overdrive at rest is 0.25 V (operating
+point at ff_hot), so it steers fully at about 0.18 V per side. Steering is therefore not the
+limit, and the output pole is. Each buffer output carries the gates of two 40 um switches, its own 48 um
+drain, the coupling capacitor's bottom plate and the wire, which we estimate at 0.35 pF, so
+the pole sits near 2 GHz instead of at twice the LO. The 1 pF coupling into the quad gates
+then loses another 11 %.
+
+A longer load (280 ohm) was tried and made ff_hot worse (0.268 V), because it lowers the pole
+as much as it raises the gain, so the first sizes were kept. A real fix needs less gate load
+(narrower switches, which trade against the quad IM3 in the cancellation note) or more
+buffer current, which the 12 mW power row does not leave room for at present (11.65 mW at
+tt). The conversion gain row still holds at ff_hot (3.64 dB). The miss stands in the pending
+list as ``lo_swing``.

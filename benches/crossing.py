@@ -1,0 +1,45 @@
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ossicle import sim, tones  # noqa: E402
+
+PIN = -20.0
+CODE = 8
+HOT = 85
+PASSIVES = {"res": "res_bcs", "cap": "cap_bcs"}
+
+
+def crossing_header(path):
+    """The corner's header at 85 C with best-case passives, the worst gain case on slow MOS.
+
+    signoff sim moves supply and temperature but not the passive corner, so the
+    library sections are swapped here.
+    """
+    text = sim.header(path, temp=HOT)
+    for kind, section in PASSIVES.items():
+        text, count = re.subn(rf"(?m)^(\.lib \S*corner{kind.upper()}\.lib) \S+$", rf"\1 {section}", text)
+        if count != 1:
+            raise sim.SimulationError(f"{path}: expected one corner{kind.upper()}.lib line, found {count}")
+    return text
+
+
+def main():
+    paths = sim.environment()
+    header_text = crossing_header(paths["SIGNOFF_HEADER"])
+    folder = paths["SIGNOFF_DIR"] / "crossing"
+    sim.run(sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN), folder, "twotone")
+    wave = tones.read_waveform(folder / "wave.txt")
+    figures = tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)
+    print(f"gain_db = {figures['gain_db']:.3f}")
+    print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as error:
+        print(f"crossing bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
