@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -12,23 +11,10 @@ HOT = 85
 PASSIVES = {"res": "res_bcs", "cap": "cap_bcs"}
 
 
-def crossing_header(path):
-    """The corner's header at 85 C with best-case passives, the worst gain case on slow MOS.
-
-    signoff sim moves supply and temperature but not the passive corner, so the
-    library sections are swapped here.
-    """
-    text = sim.header(path, temp=HOT)
-    for kind, section in PASSIVES.items():
-        text, count = re.subn(rf"(?m)^(\.lib \S*corner{kind.upper()}\.lib) \S+$", rf"\1 {section}", text)
-        if count != 1:
-            raise sim.SimulationError(f"{path}: expected one corner{kind.upper()}.lib line, found {count}")
-    return text
-
-
 def main():
     paths = sim.environment()
-    header_text = crossing_header(paths["SIGNOFF_HEADER"])
+    # signoff sim moves supply and temperature but not the passive corner, so the sections are swapped here
+    header_text = sim.header(paths["SIGNOFF_HEADER"], temp=HOT, passives=PASSIVES)
     folder = paths["SIGNOFF_DIR"] / "crossing"
     sim.run(sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN), folder, "twotone")
     wave = tones.read_waveform(folder / "wave.txt")

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. Each finding below
-is a case that failed on the plan, the fix that the design carries, and the run that shows it.
-"Waits" means the test belongs to work that is not built yet and stands in the pending list.
+Findings R1 to R14 come from the design review of the mixer plan, which was made by hand
+calculation before any simulation. Each line gives the case that failed on the plan, the fix
+that the design carries, and the run that covers it. "Waits" means the test belongs to work
+that is not built yet and stands in the pending list. Figures are from the schematic, made on
+24 December 2026 by the runs named in each line.
 
 Findings R1 to R14
 ------------------
@@ -21,27 +23,27 @@ Findings R1 to R14
      - Stack collapses at ss_cold under a -10 dBm tone, so P1dB fails while the rest margin passes.
      - serious
      - 100 ohm termination across the RF pins, PMOS bleed of 30 % into the Gm drains, headroom budgeted at -10 dBm with the LO running.
-     - Covered now: trim bench p1db at every corner (-7.1 dBm worst, at ss_cold); headroom bench prints the dynamic margin at -10 dBm.
+     - Covered now for P1dB: trim bench p1db at every corner (-7.06 dBm worst, at ss_cold, signoff run). Open for the dynamic margin: the headroom bench prints -98 mV at ss_cold at the trough of a -10 dBm tone. Listed as ``dynamic``.
    * - R2
      - rppd spread breaks either the gain at ff_hot or the load drop at ss_cold.
      - serious
      - Bleed lets R_L rise at the same drop; gain designed with R_L at bcs and 85 C, headroom with R_L at wcs and -40 C.
-     - Covered now: twotone at every corner (function row). The layout half waits for the drawn core.
+     - Covered now at the sign-off corners: twotone function row, 3.64 dB worst at ff_hot (signoff run). Open at the crossing of R3. The layout half waits for the drawn core.
    * - R3
      - The worst gain case (ss, 85 C, bcs) is not a sign-off corner.
      - serious
      - Gain designed to 4 dB there on the schematic.
-     - Partly open: ``make crossings`` runs ss at 85 C, but with wcs passives, because signoff sim cannot move the passive corner. Listed as ``crossings``.
+     - Open: the crossing bench builds ss, 1.08 V, 85 C with bcs passives from the ss_cold corner, and the project's row gain_crossing holds 3 dB there. It reads 2.13 dB (signoff sim crossing at ss_cold). Listed as ``gain_crossing``, with the tool limit as ``crossings``.
    * - R4
      - LO buffer cannot drive DC-coupled wide switches at 2.25 GHz.
      - serious
      - LO AC-coupled to the quad, gates biased at VB_QUAD from a replica, buffer at 3 mA.
-     - Covered now: lo_swing leaf bench. It reads 0.31 V at tt, 0.32 V at ss_cold and 0.27 V at ff_hot, so ff_hot is short of 0.3 V (note on the LO buffer).
+     - Open at ff_hot: the lo_swing leaf bench reads 0.305 V at tt, 0.323 V at ss_cold and 0.272 V at ff_hot (signoff sim lo_swing at each corner). See the design failure "LO swing short of 0.3 V at ff_hot". Listed as ``lo_swing``.
    * - R5
      - IF follower clips at 1.08 V with its gate at VDD - 0.15 V.
      - serious
      - Follower gate biased at VDD through rppd, wide follower at low Vov, sink with small Vdsat.
-     - Covered now: if_buffer leaf bench at ss_cold (sink margin 149 mV at 0.2 V peak per side); p1db at ss_cold.
+     - Covered now: if_buffer leaf bench at ss_cold (sink margin 152 mV at 0.2 V peak per side at the load, signoff sim if_buffer at ss_cold); p1db at ss_cold.
    * - R6
      - Coupling start-up offsets fall in the DFT bins and fake IM2 and IM3.
      - serious
@@ -56,7 +58,7 @@ Findings R1 to R14
      - The model omits the quad's IM3.
      - serious
      - Back end budgeted above +16 dBm; the model calibrates the quad's share from a code-0 run.
-     - Open: the back end measures near +5 dBm, not +16 dBm (note on quad IM3). model_error waits for the model.
+     - Open: the back end measures near +5 dBm, not +16 dBm (design failure "IM3 of the quad sets IIP3 at every code", and the note "Cancellation attempts"). model_error waits for the model.
    * - R9
      - Re-trimming at each corner is not a production trim.
      - serious
@@ -71,12 +73,12 @@ Findings R1 to R14
      - Three equal IM3 readings give a NaN vertex.
      - minor
      - No curvature returns the least measured code.
-     - Covered now: tests/test_trim.py.
+     - Covered now: the unit tests of the trim procedure (flat data).
    * - R12
      - CPU time of the trim bench.
      - minor
      - P1dB by bisection in 6 runs, faults at typical-only rows, ``minutes`` on long benches.
-     - Covered now: CPU figures in doc/timing.rst.
+     - Covered now: the note "Simulation time" records each bench's CPU time and the CI wall time. A two-tone run takes 10 s.
    * - R13
      - Gain and IIP2 read at the wrong node.
      - minor
@@ -86,12 +88,13 @@ Findings R1 to R14
      - Follower loss and MIM area underestimated.
      - minor
      - Both carried in the budgets.
-     - Covered now for the loss: if_buffer bench (2.5 to 2.7 dB). Area waits for the layout.
+     - Covered now for the loss: if_buffer leaf bench (2.6 to 2.9 dB over tt, ss_cold and ff_hot). Area waits for the layout.
 
 Later cases
 -----------
 
-Two more cases were raised on the plan after design had started.
+Two more cases were raised in a second review of the plan, made by reading it, after design had
+started.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +106,7 @@ Two more cases were raised on the plan after design had started.
      - Fix
      - Covered by
    * - T1
-     - The DAC unit is a flat mirror of IREF, but the held code needs a temperature slope. With a flat unit the best code moves by about 2.5 codes from 27 C to either end.
+     - The DAC unit is a flat mirror of IREF, but the held code needs a temperature slope. The case estimates by hand that with a flat unit the best code moves from 8 to about 5.5 at -40 C and 10.5 at 85 C, which costs about 4 dB cold when code 8 is held.
      - serious
      - mixer_bias derives the DAC unit from a weak-inversion pair whose Vgs difference sits across an rppd resistor (PTAT, fed by IREF, not self-biased), less a flat share of IREF to steepen the slope. IREF is flat with temperature.
      - Open: the slope's effect on the held code is judged by code_loss, which waits for the model. Listed as ``slope``.
