@@ -22,14 +22,16 @@ and held.
 ## Results
 
 Every figure below is from the schematic (leaf netlists from xschem, with estimated wire
-loads), made by `signoff run signoff/mixer.toml` on this tree. Rows judged at every corner
-give the worst of tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C,
-bcs passives).
+loads), made by `signoff run signoff/mixer.toml` in the CI run of a clean clone on 24
+December 2026. Rows judged at every corner give the worst of tt, ss_cold (ss, 1.08 V,
+-40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The crossing row is the
+project's own: slow MOS at 1.08 V and 85 C with bcs passives, the worst case for gain.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Conversion gain, whole mixer | at least 3 dB | 4.69 dB | tt | met |
 | Conversion gain, every corner | at least 3 dB | 3.64 dB | ff_hot | met |
+| Conversion gain, worst crossing | at least 3 dB | 2.13 dB | ss, 85 C, bcs | missed |
 | IIP3 at the procedure's code, every corner | at least 0 dBm | +1.71 dBm | ss_cold | met |
 | IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +3.35 dBm | tt | met |
 | Input 1 dB compression | at least -10 dBm | -7.06 dBm | ss_cold | met |
@@ -42,6 +44,9 @@ bcs passives).
 The noise figure is an estimate from `.noise` with the switches held in each state, because
 ngspice has no periodic noise analysis. The rows on the extracted core and on the error and
 noise model are not measured yet; they stand in `signoff/pending` with every other open item.
+The design notes in doc/ give the causes of the misses ("Design failures", "Cancellation
+attempts"), the leaf bench figures at the corners ("Leaf benches") and the CPU time of each
+bench ("Simulation time").
 
 ## Ports
 
@@ -70,7 +75,8 @@ Run the whole check (unit tests, then `signoff run` on every configuration in `s
     make check
 
 `make crossings` runs the leaf benches and the two-tone bench where the supply and
-temperature ranges cross the sign-off corners. It is a design run and is not part of CI.
+temperature ranges cross the sign-off corners, and the crossing bench. It is a design run and
+is not part of CI. The worst-gain crossing is also a row of the check.
 
 Python 3 with numpy, scipy and pytest is needed; `.ci/run` installs them.
 
