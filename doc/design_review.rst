@@ -23,7 +23,7 @@ Findings R1 to R14
      - Stack collapses at ss_cold under a -10 dBm tone, so P1dB fails while the rest margin passes.
      - serious
      - 100 ohm termination across the RF pins, PMOS bleed of 30 % into the Gm drains, headroom budgeted at -10 dBm with the LO running.
-     - Covered now for P1dB: trim bench p1db at every corner (-7.06 dBm worst, at ss_cold, signoff run). Open for the dynamic margin: the headroom bench prints -98 mV at ss_cold at the trough of a -10 dBm tone. Listed as ``dynamic``.
+     - Covered now for P1dB: trim bench p1db at every corner (-7.06 dBm worst, at ss_cold, signoff run). Open for the dynamic margin: the headroom bench prints -98 mV at ss_cold with a -10 dBm tone and the LO running (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
    * - R2
      - rppd spread breaks either the gain at ff_hot or the load drop at ss_cold.
      - serious

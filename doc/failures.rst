@@ -76,3 +76,30 @@ as much as it raises the gain, so the first sizes were kept. A real fix needs le
 buffer current, which the 12 mW power row does not leave room for at present (11.65 mW at
 tt). The conversion gain row still holds at ff_hot (3.64 dB). The miss stands in the pending
 list as ``lo_swing``.
+
+Main devices leave saturation at the peaks of a -10 dBm tone
+------------------------------------------------------------
+
+The headroom plan asks for margin at ss_cold both at rest and at the trough of a -10 dBm tone
+with the LO running. At rest the least Vds - Vdsat is +23 mV, on the main devices. With the
+LO running and the headroom bench's tone at three levels (``signoff sim signoff/mixer.toml
+headroom --corner ss_cold`` in a scratch clone with the tone level changed, schematic, 24
+December 2026), the least instantaneous margin of the Gm devices reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Least Vds - Vdsat
+   * - none, LO only
+     - +8.5 mV
+   * - -20 dBm
+     - -29.5 mV
+   * - -10 dBm
+     - -98 mV
+
+The LO commutation alone costs 15 mV. The rest follows the tone, because each peak of gate
+drive raises the main device's Vdsat while its drain at the switches' source node falls. P1dB
+at ss_cold still meets at -7.06 dBm, so the excursion is brief. The stack has no spare margin
+to buy it back without lowering the load drop, which trades against the gain at the worst
+crossing. The miss stands in the pending list as ``dynamic``.
