@@ -4,8 +4,8 @@ vdd VDD 0 {vdd}
 iref VDD IREF 50u
 
 * LO trapezoid, 40 ps edges, 0.6 V peak-to-peak EMF per side, starting at its mean
-vlop LOSP 0 pwl(0 0 20p 0.3 202.222p 0.3 242.222p -0.3 424.444p -0.3 444.444p 0) r=0
-vlon LOSN 0 pwl(0 0 20p -0.3 202.222p -0.3 242.222p 0.3 424.444p 0.3 444.444p 0) r=0
+vlop LOSP 0 pwl(0 0 20p 0.3 202.2222222p 0.3 242.2222222p -0.3 424.4444444p -0.3 444.4444444p 0) r=0
+vlon LOSN 0 pwl(0 0 20p -0.3 202.2222222p -0.3 242.2222222p 0.3 424.4444444p 0.3 444.4444444p 0) r=0
 rlop LOSP LO_P 50
 rlon LOSN LO_N 50
 

@@ -38,7 +38,7 @@ Findings R1 to R14
      - LO buffer cannot drive DC-coupled wide switches at 2.25 GHz.
      - serious
      - LO AC-coupled to the quad, gates biased at VB_QUAD from a replica, buffer at 3 mA.
-     - Open at ff_hot: the lo_swing leaf bench reads 0.305 V at tt, 0.323 V at ss_cold and 0.272 V at ff_hot (signoff sim lo_swing at each corner). See the design failure "LO swing short of 0.3 V at ff_hot". Listed as ``lo_swing``.
+     - Open at ff_hot: the lo_swing leaf bench reads 0.305 V at tt, 0.323 V at ss_cold and 0.271 V at ff_hot (signoff sim lo_swing at each corner). See the design failure "LO swing short of 0.3 V at ff_hot". Listed as ``lo_swing``.
    * - R5
      - IF follower clips at 1.08 V with its gate at VDD - 0.15 V.
      - serious
@@ -48,7 +48,7 @@ Findings R1 to R14
      - Coupling start-up offsets fall in the DFT bins and fake IM2 and IM3.
      - serious
      - Coupling time constants of 200 ns or more, LO starting at its mean, one-tone self-test.
-     - Partly open: the self-test in codesweep reads -79.3 dBc at 200 MHz against -85 dBc. Listed as ``selftest``.
+     - Covered now: the one-tone self-test in codesweep reads -91.7 dBc in the worst bin (200 MHz) at tt (signoff run). See the design failure "Bias drift after start-up in the self-test bins".
    * - R7
      - The auxiliary pair is not small-signal, so a gm3-only model misplaces the null.
      - serious

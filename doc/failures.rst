@@ -49,11 +49,25 @@ Bias drift after start-up in the self-test bins
 
 The one-tone self-test first read -70 dBc at 200 MHz and -74 dBc at 350 MHz. These bins
 cannot hold any steady product of one tone and the LO, and a later window gave the same
-levels, so a slow drift was modulating the IF tone. The LO tail and the bleed devices kick
+levels, so something was modulating the IF tone. The LO tail and the bleed devices kick
 their shared gate lines through Cgd when the LO starts, and those lines settled within the
-window. Each of the two now has its own rppd and cap_cmim filter, and the main and follower
-gate resistors were raised to 500 kohm, which brings the worst bin to -79.3 dBc. The self-test
-is still short of -85 dBc and stands in the pending list.
+window. Each of the two got its own rppd and cap_cmim filter (100 ns), and the main and
+follower gate resistors were raised to 500 kohm, which brought the worst bin to -79.3 dBc.
+
+Holding one net at a time in scratch copies (a large capacitor added, so the operating point
+stays) then showed two more causes, both at tt on the schematic:
+
+- The testbench LO repeated every 444.444 ps, which is 2.25 kHz above 2.25 GHz. The IF
+  phase then drifts across the window, and with every net held this alone read -87.8 dBc at
+  200 MHz. The pwl times are now written to ten digits.
+- The common-mode steps at LO start-up (+128 mV on the Gm drains, -69 mV on the load, -55 mV
+  on the IF outputs) kick VB_N at the follower sinks, which settled in about 3 ns, and the
+  100 ns bleed and tail filters, which settle inside the run.
+
+The bleed and tail filters now have 493 kohm (1 us), and the follower sinks have their own
+gate filter from VB_N (493 kohm with 1 pF). With the exact LO period the self-test reads
+-91.7 dBc at 200 MHz, -97.5 dBc at 350 MHz and -102.2 dBc at 50 MHz (codesweep at tt), and
+the gain, power and LO swing at tt moved by less than 0.02 dB, 0.03 mW and 1 mV.
 
 LO swing short of 0.3 V at ff_hot
 ---------------------------------

@@ -32,12 +32,12 @@ sits on the real transconductor and load.
      - 0.274 V
      - 2.87 mA
    * - ff_hot
-     - 0.272 V
+     - 0.271 V
      - 0.305 V
      - 0.267 V
-     - 3.52 mA
+     - 3.50 mA
 
-The budget is 0.3 V peak per side at ss_cold and ff_hot, so ff_hot misses by 28 mV. The
+The budget is 0.3 V peak per side at ss_cold and ff_hot, so ff_hot misses by 29 mV. The
 cause and the sizes tried are in the design failure note "LO swing short of 0.3 V at
 ff_hot", and the miss stands in the pending list.
 
@@ -71,7 +71,7 @@ side at the load, and reads the follower's output at the next stage's 1 kohm and
    * - ff_hot
      - 0.831 V
      - 0.134 V
-     - 417 mV
+     - 418 mV
      - -2.89 dB
      - 1.72 mA
 

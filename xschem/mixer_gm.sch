@@ -266,19 +266,19 @@ C {devices/lab_pin.sym} 2310 470 0 1 {name=l49 sig_type=std_logic lab=GM_N}
 C {devices/lab_pin.sym} 2310 570 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1360 760 0 0 {name=RBF
 w=0.5u
-l=96u
+l=960u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=50k
+value=493k
 }
 N 1360 730 1360 710 {lab=VB_BLEED}
 N 1360 790 1360 810 {lab=BG}
 C {devices/lab_pin.sym} 1360 710 0 1 {name=l1051 sig_type=std_logic lab=VB_BLEED}
 C {devices/lab_pin.sym} 1360 810 0 1 {name=l1052 sig_type=std_logic lab=BG}
-T {bleed gate filter, so the LO ripple on the drains does not move VB_BLEED} 1320 670 0 0 0.25 0.25 {}
+T {bleed gate filter, 1 us, so the LO ripple on the drains and the start-up kick do not move VB_BLEED inside a run} 1320 670 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 760 0 0 {name=CBF
 model=cap_cmim
 w=36.5u

@@ -115,7 +115,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 520 0 0 {name=l17 sig_type=std_logic lab=VB_N}
+C {devices/lab_pin.sym} 740 520 0 0 {name=l17 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 780 470 0 1 {name=l18 sig_type=std_logic lab=IF_P}
 C {devices/lab_pin.sym} 780 570 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 850 520 0 1 {name=l20 sig_type=std_logic lab=VSS}
@@ -127,7 +127,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 520 0 0 {name=l21 sig_type=std_logic lab=VB_N}
+C {devices/lab_pin.sym} 980 520 0 0 {name=l21 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l22 sig_type=std_logic lab=IF_N}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1090 520 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -145,3 +145,30 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l27 sig_type=std_logic lab=IF_N}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RSF
+w=0.5u
+l=960u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=493k
+}
+N 800 730 800 710 {lab=VB_N}
+N 800 790 800 810 {lab=SG}
+C {devices/lab_pin.sym} 800 710 0 1 {name=l29 sig_type=std_logic lab=VB_N}
+C {devices/lab_pin.sym} 800 810 0 1 {name=l30 sig_type=std_logic lab=SG}
+T {sink gate filter, 493 kohm with 1 pF (500 ns), so the IF common-mode
+step at LO start-up no longer settles on VB_N inside the self-test window} 760 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 760 0 0 {name=CSF
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+N 1040 730 1040 710 {lab=SG}
+N 1040 790 1040 810 {lab=VSS}
+C {devices/lab_pin.sym} 1040 710 0 1 {name=l31 sig_type=std_logic lab=SG}
+C {devices/lab_pin.sym} 1040 810 0 1 {name=l32 sig_type=std_logic lab=VSS}

@@ -162,19 +162,19 @@ C {devices/lab_pin.sym} 1170 470 0 1 {name=l27 sig_type=std_logic lab=LOB_N}
 C {devices/lab_pin.sym} 1170 570 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RTF
 w=0.5u
-l=96u
+l=960u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=50k
+value=493k
 }
 N 800 730 800 710 {lab=VB_N}
 N 800 790 800 810 {lab=TG}
 C {devices/lab_pin.sym} 800 710 0 1 {name=l1029 sig_type=std_logic lab=VB_N}
 C {devices/lab_pin.sym} 800 810 0 1 {name=l1030 sig_type=std_logic lab=TG}
-T {tail gate filter, so the LO ripple on TAIL does not move VB_N} 760 670 0 0 0.25 0.25 {}
+T {tail gate filter, 1 us, so the LO ripple on TAIL and the start-up kick do not move VB_N inside a run} 760 670 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 760 0 0 {name=CTF
 model=cap_cmim
 w=36.5u
