@@ -1,7 +1,7 @@
 * IF follower gain, swing and sink headroom
 
-* 0.69 mA peak gives about 0.2 V peak per side on the 290 ohm load
-.param isig=0.69m
+* 0.56 mA peak gives about 0.2 V peak per side on the 375 ohm load
+.param isig=0.56m
 
 vdd VDD 0 {vdd}
 iref VDD IREF 50u

@@ -43,6 +43,10 @@ the tree.
      - 0 dB
      - 5.17 dB, 11.96 mW
 
+Since these attempts the load was raised to 375 ohm and the follower shortened, for the gain at
+the worst crossing. With those sizes the row reads -0.15 dB (signoff run, 24 December 2026),
+the same finding.
+
 Attempt 2 came from a sizing exploration of the back end. It raises IIP3 by 1.3 dB and meets the
 twotone bench's rows at tt, but the code still moves IIP3 by 0.2 dB, because the wider main pair sits
 closer to its own gm3 zero and leaves the auxiliary pair little to cancel. It is not in the
@@ -55,5 +59,5 @@ agrees with the quadrature analysis.
 
 In an earlier session an ideal cascode between the Gm drains and the switches, placed in a
 copy of the netlist, was worth 2.4 to 3.5 dB of IIP3. Those runs were not kept. A real
-cascode needs one more saturated device in the stack, and the saturation row leaves 23 mV at
+cascode needs one more saturated device in the stack, and the saturation row leaves 18.6 mV at
 ss_cold, so we have not tried one.

@@ -23,27 +23,27 @@ Findings R1 to R14
      - Stack collapses at ss_cold under a -10 dBm tone, so P1dB fails while the rest margin passes.
      - serious
      - 100 ohm termination across the RF pins, PMOS bleed of 30 % into the Gm drains, headroom budgeted at -10 dBm with the LO running.
-     - Covered now for P1dB: trim bench p1db at every corner (-7.06 dBm worst, at ss_cold, signoff run). Open for the dynamic margin: the headroom bench prints -98 mV at ss_cold with a -10 dBm tone and the LO running (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
+     - Covered now for P1dB: trim bench p1db at every corner (-8.19 dBm worst, at ss_cold, signoff run). Open for the dynamic margin: the headroom bench prints -102 mV at ss_cold with a -10 dBm tone and the LO running (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
    * - R2
      - rppd spread breaks either the gain at ff_hot or the load drop at ss_cold.
      - serious
      - Bleed lets R_L rise at the same drop; gain designed with R_L at bcs and 85 C, headroom with R_L at wcs and -40 C.
-     - Covered now at the sign-off corners: twotone function row, 3.64 dB worst at ff_hot (signoff run). Open at the crossing of R3. The layout half waits for the drawn core.
+     - Covered now at the sign-off corners: twotone function row, 5.06 dB worst at ff_hot (signoff run), and the crossing of R3. The layout half waits for the drawn core.
    * - R3
      - The worst gain case (ss, 85 C, bcs) is not a sign-off corner.
      - serious
      - Gain designed to 4 dB there on the schematic.
-     - Open: the crossing bench builds ss, 1.08 V, 85 C with bcs passives from the ss_cold corner, and the project's row gain_crossing holds 3 dB there. It reads 2.13 dB (signoff sim crossing at ss_cold). Listed as ``gain_crossing``, with the tool limit as ``crossings``.
+     - Covered now: the crossing bench builds ss, 1.08 V, 85 C with bcs passives from the ss_cold corner, and the project's row gain_crossing holds 3 dB there. It reads 3.48 dB (signoff run), short of the 4 dB design aim (design failure "Gain lost at the worst crossing"). The tool limit stands in the pending list as ``crossings``.
    * - R4
      - LO buffer cannot drive DC-coupled wide switches at 2.25 GHz.
      - serious
      - LO AC-coupled to the quad, gates biased at VB_QUAD from a replica, buffer at 3 mA.
-     - Open at ff_hot: the lo_swing leaf bench reads 0.305 V at tt, 0.323 V at ss_cold and 0.271 V at ff_hot (signoff sim lo_swing at each corner). See the design failure "LO swing short of 0.3 V at ff_hot". Listed as ``lo_swing``.
+     - Open at ff_hot: the lo_swing leaf bench reads 0.303 V at tt, 0.321 V at ss_cold and 0.271 V at ff_hot (signoff sim lo_swing at each corner). See the design failure "LO swing short of 0.3 V at ff_hot". Listed as ``lo_swing``.
    * - R5
      - IF follower clips at 1.08 V with its gate at VDD - 0.15 V.
      - serious
      - Follower gate biased at VDD through rppd, wide follower at low Vov, sink with small Vdsat.
-     - Covered now: if_buffer leaf bench at ss_cold (sink margin 152 mV at 0.2 V peak per side at the load, signoff sim if_buffer at ss_cold); p1db at ss_cold.
+     - Covered now: if_buffer leaf bench at ss_cold (sink margin 80 mV at 0.21 V peak per side at the load, signoff sim if_buffer at ss_cold); p1db at ss_cold.
    * - R6
      - Coupling start-up offsets fall in the DFT bins and fake IM2 and IM3.
      - serious
@@ -88,7 +88,7 @@ Findings R1 to R14
      - Follower loss and MIM area underestimated.
      - minor
      - Both carried in the budgets.
-     - Covered now for the loss: if_buffer leaf bench (2.6 to 2.9 dB over tt, ss_cold and ff_hot). Area waits for the layout.
+     - Covered now for the loss: if_buffer leaf bench (2.5 to 2.7 dB over tt, ss_cold and ff_hot). Area waits for the layout.
 
 Later cases
 -----------

@@ -34,7 +34,8 @@ VB_QUAD is the gate of a half-on switch replica stacked on a resistor at the Gm 
 target. Its PMOS current source needs about 0.15 V, and at ss_cold the first sizes left it
 under 0.1 V, so the replica current and the Gm drain level fell. The PMOS master was
 widened to 80 um (near weak inversion), the replica current lowered to 25 uA, and the
-switches widened to 40 um. The saturation row now reads +23 mV at ss_cold.
+switches widened to 40 um. The saturation row then read +23 mV at ss_cold, and reads +18.6 mV
+since the load change of "Gain lost at the worst crossing".
 
 Main current 20 % low
 ---------------------
@@ -87,18 +88,19 @@ then loses another 11 %.
 A longer load (280 ohm) was tried and made ff_hot worse (0.268 V), because it lowers the pole
 as much as it raises the gain, so the first sizes were kept. A real fix needs less gate load
 (narrower switches, which trade against the quad IM3 in the cancellation note) or more
-buffer current, which the 12 mW power row does not leave room for at present (11.65 mW at
-tt). The conversion gain row still holds at ff_hot (3.64 dB). The miss stands in the pending
+buffer current, which the 12 mW power row does not leave room for at present (11.52 mW at
+tt). The conversion gain row still holds at ff_hot (5.06 dB). The miss stands in the pending
 list as ``lo_swing``.
 
 Main devices leave saturation at the peaks of a -10 dBm tone
 ------------------------------------------------------------
 
 The headroom plan asks for margin at ss_cold both at rest and at the trough of a -10 dBm tone
-with the LO running. At rest the least Vds - Vdsat is +23 mV, on the main devices. With the
-LO running and the headroom bench's tone at three levels (``signoff sim signoff/mixer.toml
-headroom --corner ss_cold`` in a scratch clone with the tone level changed, schematic, 24
-December 2026), the least instantaneous margin of the Gm devices reads:
+with the LO running. At rest the least Vds - Vdsat is +18.6 mV, on the main devices. With
+the LO running and the headroom bench's tone at three levels (``signoff sim
+signoff/mixer.toml headroom --corner ss_cold`` in a scratch clone with the tone level
+changed, schematic with the 375 ohm load, 24 December 2026), the least instantaneous margin of
+the Gm devices reads:
 
 .. list-table::
    :header-rows: 1
@@ -106,14 +108,41 @@ December 2026), the least instantaneous margin of the Gm devices reads:
    * - Tone
      - Least Vds - Vdsat
    * - none, LO only
-     - +8.5 mV
+     - -0.4 mV
    * - -20 dBm
-     - -29.5 mV
+     - -35.6 mV
    * - -10 dBm
-     - -98 mV
+     - -102 mV
 
-The LO commutation alone costs 15 mV. The rest follows the tone, because each peak of gate
+The LO commutation alone costs 19 mV. The rest follows the tone, because each peak of gate
 drive raises the main device's Vdsat while its drain at the switches' source node falls. P1dB
-at ss_cold still meets at -7.06 dBm, so the excursion is brief. The stack has no spare margin
-to buy it back without lowering the load drop, which trades against the gain at the worst
-crossing. The miss stands in the pending list as ``dynamic``.
+at ss_cold still meets at -8.19 dBm, so the excursion is brief. The main devices' drain level
+is set by the quad replica (RQ in mixer_bias), not by the load drop, so a fix must lift the
+Gm node without taking the quad out of saturation. The miss stands in the pending list as
+``dynamic``.
+
+Gain lost at the worst crossing
+-------------------------------
+
+With the first load (rppd 4u/4.45u, 306 ohm at typical) and the follower at L = 0.3 um, the
+gain at slow MOS, 1.08 V, 85 C with bcs passives read 2.13 dB, against 4.69 dB at tt and
+3.64 dB at ff_hot (crossing bench, schematic). Probing the stages in a copy of the two-tone
+testbench at code 8 split the 2.56 dB lost against tt as follows:
+
+- The signal current into the quad fell from 13.0 to 10.9 mS per RF volt (-1.5 dB). Hot
+  slow MOS loses mobility, and the main current was 7 % low (1.87 mA).
+- The load at 250 MHz fell from 292 to 270 ohm (-0.7 dB), because rppd at bcs is 10 % low and
+  barely rises with temperature.
+- The follower lost 0.34 dB more than at tt.
+- The LO swing was not a cause: the quad's conversion matched tt.
+
+The load is now 4u/5.5u (375 ohm at typical), and the follower is 60u/0.13u, for more gm at
+the same current. The crossing reads 3.48 dB, and every locked row still holds (signoff run,
+24 December 2026). The price is IIP3: the larger IF swing brings the switches nearer triode,
+and IIP3 at tt fell from about +4 dBm to +1.7 dBm. A 4 dB crossing was reached in a scratch
+copy with a 407 ohm load and a wider bleed, but it moved the one-tone self-test to -84.4 dBc,
+past its -85 dBc limit, so it was not taken.
+
+Note that the main devices sit in triode at rest at this crossing (-29.5 mV) and at ff_hot
+(-5.6 mV) in the first-cut sizes. The saturation row is judged at ss_cold only, as the
+specification asks, so no row shows it.

@@ -22,13 +22,13 @@ sits on the real transconductor and load.
      - Swing at the buffer gates
      - Buffer current
    * - tt
-     - 0.305 V
-     - 0.339 V
+     - 0.303 V
+     - 0.338 V
      - 0.271 V
      - 3.22 mA
    * - ss_cold
-     - 0.323 V
-     - 0.357 V
+     - 0.321 V
+     - 0.356 V
      - 0.274 V
      - 2.87 mA
    * - ff_hot
@@ -44,8 +44,8 @@ ff_hot", and the miss stands in the pending list.
 IF follower
 -----------
 
-The bench drives the real load with an ideal differential current that gives 0.2 V peak per
-side at the load, and reads the follower's output at the next stage's 1 kohm and 0.5 pF.
+The bench drives the real load with an ideal differential current of 0.56 mA peak per side,
+which gives 0.2 V peak per side at the load at tt, and reads the follower's output at the next stage's 1 kohm and 0.5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +57,23 @@ side at the load, and reads the follower's output at the next stage's 1 kohm and
      - Gain, load to output
      - Current
    * - tt
-     - 0.667 V
-     - 0.148 V
-     - 284 mV
-     - -2.74 dB
-     - 1.58 mA
+     - 0.606 V
+     - 0.147 V
+     - 224 mV
+     - -2.58 dB
+     - 1.56 mA
    * - ss_cold
-     - 0.502 V
-     - 0.161 V
-     - 152 mV
-     - -2.61 dB
-     - 1.40 mA
+     - 0.428 V
+     - 0.159 V
+     - 80 mV
+     - -2.45 dB
+     - 1.37 mA
    * - ff_hot
-     - 0.831 V
+     - 0.786 V
      - 0.134 V
-     - 418 mV
-     - -2.89 dB
-     - 1.72 mA
+     - 372 mV
+     - -2.70 dB
+     - 1.71 mA
 
 The sink stays saturated at the trough at every corner, with the least margin at ss_cold.
 

@@ -7,7 +7,8 @@ E {}
 T {2 pF with 493 kohm,
 corner under 1 MHz} 500 -20 0 0 0.25 0.25 {}
 T {follower gate biased at VDD} 760 -20 0 0 0.25 0.25 {}
-T {follower: wide, low Vov, L=0.3 um} 160 420 0 0 0.25 0.25 {}
+T {follower: wide, low Vov, L=0.13 um
+for gm, so less loss into 1 kohm} 160 420 0 0 0.25 0.25 {}
 T {0.7 mA sink, 14 times MN0 of mixer_bias} 680 420 0 0 0.25 0.25 {}
 T {estimated wire loads} 1250 420 0 0 0.25 0.25 {}
 N 560 70 560 50 {lab=IFL_P}
@@ -84,7 +85,7 @@ value=493k
 C {devices/lab_pin.sym} 790 180 0 1 {name=l7 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 790 280 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 210 520 0 0 {name=MFP
-l=0.3u
+l=0.13u
 w=60u
 ng=12
 m=1
@@ -96,7 +97,7 @@ C {devices/lab_pin.sym} 230 470 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 230 570 0 1 {name=l11 sig_type=std_logic lab=IF_P}
 C {devices/lab_pin.sym} 300 520 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 520 0 0 {name=MFN
-l=0.3u
+l=0.13u
 w=60u
 ng=12
 m=1

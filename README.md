@@ -29,17 +29,17 @@ project's own: slow MOS at 1.08 V and 85 C with bcs passives, the worst case for
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Conversion gain, whole mixer | at least 3 dB | 4.69 dB | tt | met |
-| Conversion gain, every corner | at least 3 dB | 3.64 dB | ff_hot | met |
-| Conversion gain, worst crossing | at least 3 dB | 2.13 dB | ss, 85 C, bcs | missed |
-| IIP3 at the procedure's code, every corner | at least 0 dBm | +1.71 dBm | ss_cold | met |
-| IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +3.35 dBm | tt | met |
-| Input 1 dB compression | at least -10 dBm | -7.06 dBm | ss_cold | met |
-| IIP3 gain over the auxiliary pair disabled | at least 3 dB | -0.05 dB | tt | missed |
-| Code loss on transistors | at most 1 dB | 0.08 dB | tt | met |
-| Supply power, LO running | at most 12 mW | 11.65 mW | tt | met |
-| Least Vds - Vdsat of Gm and quad, at rest | at least 0 mV | +23 mV | ss_cold | met |
-| DSB noise figure, estimate (stretch) | at most 12 dB | 12.6 dB | ff_hot | missed |
+| Conversion gain, whole mixer | at least 3 dB | 5.61 dB | tt | met |
+| Conversion gain, every corner | at least 3 dB | 5.06 dB | ff_hot | met |
+| Conversion gain, worst crossing | at least 3 dB | 3.48 dB | ss, 85 C, bcs | met |
+| IIP3 at the procedure's code, every corner | at least 0 dBm | +1.37 dBm | ss_cold | met |
+| IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +1.63 dBm | tt | met |
+| Input 1 dB compression | at least -10 dBm | -8.19 dBm | ss_cold | met |
+| IIP3 gain over the auxiliary pair disabled | at least 3 dB | -0.15 dB | tt | missed |
+| Code loss on transistors | at most 1 dB | 0.15 dB | tt | met |
+| Supply power, LO running | at most 12 mW | 11.52 mW | tt | met |
+| Least Vds - Vdsat of Gm and quad, at rest | at least 0 mV | +18.6 mV | ss_cold | met |
+| DSB noise figure, estimate (stretch) | at most 12 dB | 12.3 dB | ff_hot | missed |
 
 The noise figure is an estimate from `.noise` with the switches held in each state, because
 ngspice has no periodic noise analysis. The rows on the extracted core and on the error and
