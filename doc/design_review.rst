@@ -48,7 +48,7 @@ Findings R1 to R14
      - Coupling start-up offsets fall in the DFT bins and fake IM2 and IM3.
      - serious
      - Coupling time constants of 200 ns or more, LO starting at its mean, one-tone self-test.
-     - Covered now: the one-tone self-test in codesweep reads -91.7 dBc in the worst bin (200 MHz) at tt (signoff run). See the design failure "Bias drift after start-up in the self-test bins".
+     - Covered now: the one-tone self-test in codesweep reads -86.7 dBc in the worst bin at tt (signoff run). See the design failure "Bias drift after start-up in the self-test bins".
    * - R7
      - The auxiliary pair is not small-signal, so a gm3-only model misplaces the null.
      - serious

@@ -68,7 +68,9 @@ stays) then showed two more causes, both at tt on the schematic:
 The bleed and tail filters now have 493 kohm (1 us), and the follower sinks have their own
 gate filter from VB_N (493 kohm with 1 pF). With the exact LO period the self-test reads
 -91.7 dBc at 200 MHz, -97.5 dBc at 350 MHz and -102.2 dBc at 50 MHz (codesweep at tt), and
-the gain, power and LO swing at tt moved by less than 0.02 dB, 0.03 mW and 1 mV.
+the gain, power and LO swing at tt moved by less than 0.02 dB, 0.03 mW and 1 mV. The
+larger load of "Gain lost at the worst crossing" raised the IF swing, and the worst bin now
+reads -86.7 dBc (codesweep at tt, CI run of 24 December 2026).
 
 LO swing short of 0.3 V at ff_hot
 ---------------------------------
