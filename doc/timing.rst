@@ -47,4 +47,4 @@ CI wall time
 ``.ci/run`` on a clean clone, with an empty HOME, took 195 s of wall time and 11.7 minutes of
 user CPU on 24 December 2026. The specification check takes 181 s of that, and the planted
 fault 11 s. The bench times above were measured on the sizes before the load change of the
-design failure "Gain lost at the worst crossing", which does not change the runs.
+design failure "Gain lost at the worst crossing", which changes no bench's set of runs.
