@@ -109,7 +109,7 @@ started.
      - The DAC unit is a flat mirror of IREF, but the held code needs a temperature slope. The case estimates by hand that with a flat unit the best code moves from 8 to about 5.5 at -40 C and 10.5 at 85 C, which costs about 4 dB cold when code 8 is held.
      - serious
      - mixer_bias derives the DAC unit from a weak-inversion pair whose Vgs difference sits across an rppd resistor (PTAT, fed by IREF, not self-biased), less a flat share of IREF to steepen the slope. IREF is flat with temperature.
-     - Open: the slope's effect on the held code is judged by code_loss, which waits for the model. Listed as ``slope``.
+     - Open: the DAC current at code 8 reads 20.8, 25.3 and 29.2 uA at -40, 27 and 85 C (signoff sim dac at tt with the temperature moved), a ratio of 0.82 and 1.16. The case's hand factors ask for about 0.69 and 1.30, so the slope looks about half as steep as needed. Its effect on the held code is judged by code_loss, which waits for the model. Listed as ``slope``.
    * - T2
      - With codes starting from zero current, one LSB is an eighth of the main IM3, too coarse for 1 dB of code loss at a deep null.
      - serious
