@@ -17,9 +17,7 @@ def main():
     iip3, im3 = {}, {}
     for code in range(16):
         folder = paths["SIGNOFF_DIR"] / f"code{code}"
-        sim.run(sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, PIN), folder, "twotone")
-        wave = tones.read_waveform(folder / "wave.txt")
-        figures = tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)
+        figures = sim.twotone_figures(header_text, paths["SIGNOFF_NETLIST"], code, PIN, folder)
         iip3[code], im3[code] = figures["iip3_dbm"], figures["im3_watts"]
         print(f"iip3_code{code}_dbm = {iip3[code]:.3f}")
 
@@ -32,9 +30,7 @@ def main():
             readings.append(im3[code])
             continue
         folder = paths["SIGNOFF_DIR"] / f"tester{code}"
-        sim.run(sim.twotone_deck(tester, paths["SIGNOFF_NETLIST"], code, PIN), folder, "twotone")
-        wave = tones.read_waveform(folder / "wave.txt")
-        readings.append(tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)["im3_watts"])
+        readings.append(sim.twotone_figures(tester, paths["SIGNOFF_NETLIST"], code, PIN, folder)["im3_watts"])
     chosen = trim.best_code(TRIAL_CODES, readings)
 
     # ONE-TONE SELF-TEST OF THE DFT BINS

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ossicle import sim, tones  # noqa: E402
+from ossicle import sim  # noqa: E402
 
 PIN = -20.0
 CODE = 8
@@ -16,9 +16,7 @@ def main():
     # signoff sim moves supply and temperature but not the passive corner, so the sections are swapped here
     header_text = sim.header(paths["SIGNOFF_HEADER"], temp=HOT, passives=PASSIVES)
     folder = paths["SIGNOFF_DIR"] / "crossing"
-    sim.run(sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN), folder, "twotone")
-    wave = tones.read_waveform(folder / "wave.txt")
-    figures = tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)
+    figures = sim.twotone_figures(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN, folder)
     print(f"gain_db = {figures['gain_db']:.3f}")
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
 

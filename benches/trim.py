@@ -15,13 +15,6 @@ P1DB_RANGE = (-20.0, 4.0)
 P1DB_RUNS = 6
 
 
-def twotone(header_text, paths, code, folder, name):
-    deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, PIN)
-    sim.run(deck, folder, name)
-    wave = tones.read_waveform(Path(folder) / "wave.txt")
-    return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, 5e-9, 20e-9)
-
-
 def one_tone_gain(header_text, paths, code, pin, folder):
     """Gain from a 4 ns window after 5 ns of settling."""
     deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, pin, tones=1, stop="9n", power=False)
@@ -40,7 +33,7 @@ def main():
     tester = sim.header(paths["SIGNOFF_HEADER"], vdd=TESTER_VDD, temp=TESTER_TEMP)
     readings = []
     for code in TRIAL_CODES:
-        figures = twotone(tester, paths, code, work / f"tester{code}", "twotone")
+        figures = sim.twotone_figures(tester, paths["SIGNOFF_NETLIST"], code, PIN, work / f"tester{code}")
         readings.append(figures["im3_watts"])
         print(f"tester_iip3_code{code}_dbm = {figures['iip3_dbm']:.3f}")
     code = trim.best_code(TRIAL_CODES, readings)
@@ -48,7 +41,7 @@ def main():
 
     # CODE HELD AT THE CORNER
     corner = sim.header(paths["SIGNOFF_HEADER"])
-    figures = twotone(corner, paths, code, work / "held", "twotone")
+    figures = sim.twotone_figures(corner, paths["SIGNOFF_NETLIST"], code, PIN, work / "held")
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
     print(f"im3_side_high = {int(figures['im3_side'] == 'high')}")
     print(f"gain_db = {figures['gain_db']:.3f}")

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ossicle import tones
+
 ROOT = Path(__file__).resolve().parent.parent
 TWOTONE = ROOT / "benches" / "twotone.sp"
 TOP = ROOT / "spice" / "mixer.spice"
@@ -93,6 +95,13 @@ def run(deck, folder, name):
         found = FAILURE.search(log)
         raise SimulationError(f"ngspice failed in {folder / name}.sp: " + (found[0] if found else f"exit {done.returncode}"))
     return log
+
+
+def twotone_figures(header_text, netlist, code, pin, folder):
+    """Run the two-tone deck in folder and measure it over the 20 ns window after 5 ns."""
+    run(twotone_deck(header_text, netlist, code, pin), folder, "twotone")
+    wave = tones.read_waveform(Path(folder) / "wave.txt")
+    return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], pin, 5e-9, 20e-9)
 
 
 def measured(log, name):
