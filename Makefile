@@ -5,13 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/mixer_*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all deps netlists layout rules wiring plot test sim signoff check crossings iip2-mismatch clean
+.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch clean
 
 all: netlists layout
 
-# Python packages of the tone measurement, the trim procedure and the tests
+# Python packages of the tone measurement, the trim procedure, the tests and the plots
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest klayout
+	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest klayout matplotlib
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,10 @@ test: deps
 sim: deps netlists layout
 	signoff sim signoff/mixer.toml twotone --corner tt
 
+# Output levels against input power at code 8, for the datasheet's plot
+pinsweep: deps netlists layout
+	signoff sim signoff/mixer.toml pinsweep --corner tt
+
 # Every configuration at once, each in its own folder, then their reports in order
 signoff: deps netlists layout
 	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.log
@@ -66,9 +70,15 @@ crossings: deps netlists
 plot: deps layout
 	python3 layout/plot.py build/gds doc/core_layout.png
 
-# Two-tone IIP2 of the whole mixer over 10 fixed-seed mismatch samples at tt, on the schematic
+# Datasheet plots from the logs of the last runs in build
+plots: deps
+	python3 doc/plots.py build doc
+
+# Two-tone IIP2 of the whole mixer and the model's IIP2 over the same 10 fixed-seed mismatch
+# samples at tt, on the schematic
 iip2-mismatch: deps netlists
-	signoff sim signoff/mixer.toml twotone --corner tt --samples 10 --schematic
+	signoff sim signoff/mixer.toml twotone --corner tt --samples 10 --schematic --out build/signoff/iip2.twotone
+	signoff sim signoff/mixer.toml model --corner tt --samples 10 --schematic --out build/signoff/iip2.model
 
 clean:
 	rm -rf build

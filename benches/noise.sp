@@ -36,16 +36,13 @@ cnextn IF_N 0 0.5p
 .option sparse
 
 .control
-* inoise_spectrum is in V/sqrt(Hz) and the source noise is taken at 290 K.
-* The held gain is pi/2 times the conversion gain, so the DSB figure is the held one plus 10 log10(pi^2/8).
+* inoise_spectrum is in V/sqrt(Hz); the model's noise estimate turns the two held states into the DSB figure.
 run
 alterparam state=-1
 reset
 run
-let held = (noise1.inoise_spectrum^2 + noise2.inoise_spectrum^2)/2
-let floor = 4*1.380649e-23*290*100
-let nf_held_db = 10*log10((held + floor)/floor)
-let nf_dsb_db = nf_held_db + 10*log10(pi*pi/8)
-print nf_held_db nf_dsb_db
+let held_state_1 = noise1.inoise_spectrum
+let held_state_2 = noise2.inoise_spectrum
+print held_state_1 held_state_2
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ossicle import sim, tones, trim  # noqa: E402
+from ossicle import characterize, sim, tones, trim  # noqa: E402
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27
@@ -30,22 +30,27 @@ def main():
     paths = sim.environment()
     work = paths["SIGNOFF_DIR"]
 
-    # PROCEDURE AT THE TESTER CONDITION
+    # PROCEDURE AT THE TESTER CONDITION, AND THE MODEL AT THE CORNER
     tester = sim.header(paths["SIGNOFF_HEADER"], vdd=TESTER_VDD, temp=TESTER_TEMP)
+    corner = sim.header(paths["SIGNOFF_HEADER"])
     readings = []
-    with ThreadPoolExecutor(len(TRIAL_CODES)) as pool:
+    with ThreadPoolExecutor(len(TRIAL_CODES) + 1) as pool:
+        modelled = pool.submit(characterize.mixer_model, corner, paths["SIGNOFF_NETLIST"], work / "model", PIN)
         runs = pool.map(lambda code: sim.twotone_figures(tester, paths["SIGNOFF_NETLIST"], code, PIN, work / f"tester{code}"),
                         TRIAL_CODES)
         for code, figures in zip(TRIAL_CODES, runs):
             readings.append(figures["im3_watts"])
             print(f"tester_iip3_code{code}_dbm = {figures['iip3_dbm']:.3f}")
-    code = trim.best_code(TRIAL_CODES, readings)
-    print(f"code = {code}")
+        code = trim.best_code(TRIAL_CODES, readings)
+        print(f"code = {code}")
 
-    # CODE HELD AT THE CORNER
-    corner = sim.header(paths["SIGNOFF_HEADER"])
-    figures = sim.twotone_figures(corner, paths["SIGNOFF_NETLIST"], code, PIN, work / "held")
+        # CODE HELD AT THE CORNER
+        figures = sim.twotone_figures(corner, paths["SIGNOFF_NETLIST"], code, PIN, work / "held")
+        _, responses, backend, _ = modelled.result()
+    predicted = backend.iip3_dbm(PIN, responses[code])
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    print(f"model_iip3_dbm = {predicted:.3f}")
+    print(f"model_error_db = {abs(predicted - figures['iip3_dbm']):.3f}")
     print(f"im3_side_high = {int(figures['im3_side'] == 'high')}")
     print(f"gain_db = {figures['gain_db']:.3f}")
 

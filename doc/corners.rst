@@ -154,57 +154,87 @@ Mismatch
 
 The project row dac_monotonic_mismatch holds the DAC monotonic, with mixer_bias, over 10
 fixed-seed samples at tt, and reads 1 in every sample (signoff run, 25 December 2026).
-iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` records the
-two-tone IIP2 of the whole mixer over 10 fixed-seed samples at tt on the schematic, for the
-model's comparison:
+iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` runs the
+two-tone bench and the model's bench over the same 10 fixed-seed samples at tt on the
+schematic (25 December 2026). Both columns of IIP2 are at code 8, the two-tone bench's code.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - IIP2
-     - IIP3
+     - IIP2, transistors
+     - IIP2, model
+     - Model less transistors
+     - IIP3, transistors
      - Gain
    * - 1
      - +46.9 dBm
+     - +54.3 dBm
+     - +7.4 dB
      - +3.42 dBm
      - 5.12 dB
    * - 2
      - +54.7 dBm
+     - +60.9 dBm
+     - +6.2 dB
      - +3.35 dBm
      - 5.28 dB
    * - 3
      - +56.0 dBm
+     - +62.2 dBm
+     - +6.2 dB
      - +3.00 dBm
      - 5.23 dB
    * - 4
      - +52.6 dBm
+     - +61.4 dBm
+     - +8.8 dB
      - +2.88 dBm
      - 5.10 dB
    * - 5
      - +36.1 dBm
+     - +67.1 dBm
+     - +31.0 dB
      - +2.83 dBm
      - 5.08 dB
    * - 6
      - +55.0 dBm
+     - +51.9 dBm
+     - -3.1 dB
      - +3.17 dBm
      - 5.35 dB
    * - 7
      - +51.7 dBm
+     - +66.9 dBm
+     - +15.2 dB
      - +3.35 dBm
      - 5.27 dB
    * - 8
      - +49.6 dBm
+     - +66.0 dBm
+     - +16.4 dB
      - +3.19 dBm
      - 5.33 dB
    * - 9
      - +40.1 dBm
+     - +63.5 dBm
+     - +23.4 dB
      - +3.06 dBm
      - 5.18 dB
    * - 10
      - +43.8 dBm
+     - +58.2 dBm
+     - +14.4 dB
      - +3.09 dBm
      - 5.23 dB
 
-With no mismatch the same run reads +74.4 dBm. The least sample, +36.1 dBm, is 1 dB above the
-stretch row's 35 dBm, which the model will judge.
+With no mismatch the two-tone run reads +74.4 dBm. The least sample on transistors, +36.1 dBm,
+is 1 dB above the stretch row's 35 dBm.
+
+The model reads 6 to 31 dB above the transistors in nine samples, and 3.1 dB below in sample 6,
+and the two do not rank the samples alike. The model holds the halves' second-order currents
+and the quad's and loads' linear feedthrough of them, so in most samples the IM2 that sets the
+transistors' IIP2 is made elsewhere. We have not isolated it. One term that the model does not
+take in is IM2 made in the quad itself, where the RF at the switches' common source moves the
+commutation instants of switches with offset (note "Error and noise model"). The stretch row iip2_model is the
+model's figure, and the transistors' least sample stands beside it in the datasheet.

@@ -52,17 +52,17 @@ Findings R1 to R14
      - The auxiliary pair is not small-signal, so a gm3-only model misplaces the null.
      - serious
      - Termination halves the gate swing; the model uses the swept I(V) at the bench amplitude.
-     - Waits for the model (model_error).
+     - Covered now: the model takes IM3 from the swept curves at the bench's gate amplitude (note "Error and noise model"). model_error reads 0.30 to 0.42 dB over tt, ss_cold and ff_hot on the extracted core, and gm_model_error 0.32 dB at tt (signoff run of 25 December 2026).
    * - R8
      - The model omits the quad's IM3.
      - serious
      - Back end budgeted above +16 dBm; the model calibrates the quad's share from a code-0 run.
-     - Open: the back end sets IIP3 near +3.7 dBm at tt, not +16 dBm (note "Cancellation and the back end's IM3"). model_error waits for the model.
+     - Open for the budget: the back end sets IIP3 near +4.1 dBm at tt, not +16 dBm (note "Cancellation and the back end's IM3"). Covered for the model: it calibrates the back end from the code-0 run at each corner and is compared at the procedure's code, model_error 0.42 dB worst at tt (signoff run of 25 December 2026).
    * - R9
      - Re-trimming at each corner is not a production trim.
      - serious
      - Procedure at the tester condition (corner process and passives, 1.2 V, 27 C), code held at the corner; DAC unit carries a temperature slope.
-     - Covered now for the procedure: the trim bench trims at the tester condition and judges at the corner. The slope's effect waits for code_loss.
+     - Covered now: the trim bench trims at the tester condition and judges at the corner, and code_loss (model) reads 0.00 dB at tt, ss_cold and ff_hot and in each of 10 mismatch samples (signoff run of 25 December 2026), because the back end leaves IIP3 nearly flat from code 1 to 15.
    * - R10
      - DAC full scale five times too large.
      - minor
@@ -108,7 +108,7 @@ started.
      - The DAC unit is a flat mirror of IREF, but the held code needs a temperature slope. The case estimates by hand that with a flat unit the best code moves from 8 to about 5.5 at -40 C and 10.5 at 85 C, which costs about 4 dB cold when code 8 is held.
      - serious
      - mixer_bias derives the DAC unit from a weak-inversion pair whose Vgs difference sits across an rppd resistor (PTAT, fed by IREF, not self-biased), less a flat share of IREF to steepen the slope. IREF is flat with temperature.
-     - Open: the DAC current at code 8 reads 20.8, 25.3 and 29.2 uA at -40, 27 and 85 C (signoff sim dac at tt with the temperature moved), a ratio of 0.82 and 1.16. The case's hand factors ask for about 0.69 and 1.30, so the slope looks about half as steep as needed. Its effect on the held code is judged by code_loss, which waits for the model. Listed as ``slope``.
+     - Covered by code_loss. The DAC current at code 8 reads 20.8, 25.3 and 29.2 uA at -40, 27 and 85 C (signoff sim dac at tt with the temperature moved), a ratio of 0.82 and 1.16. The case's hand factors ask for about 0.69 and 1.30, so the slope looks about half as steep as needed. Its effect on the held code is judged by code_loss, which reads 0.00 dB at the corners and in each of 10 mismatch samples (model, signoff run of 25 December 2026), so the slope costs nothing measurable in this design. The ``slope`` item is closed.
    * - T2
      - With codes starting from zero current, one LSB is an eighth of the main IM3, too coarse for 1 dB of code loss at a deep null.
      - serious
@@ -187,7 +187,7 @@ signoff/crossings.toml on the schematic.
      - model_error hardly sees the transconductor.
      - minor
      - Project rows gm_cancellation and gm_model_error on a gm_alone bench.
-     - Waits for the model; the bench diagnose already runs the drains-held transconductor (+13.8 and +19.5 dBm at codes 0 and 8).
+     - Covered now: the gm_alone bench at tt reads gm_cancellation 9.85 dB (model, code 1 over code 0) and gm_model_error 0.32 dB against the drains-held transistors (+13.60 and +23.82 dBm), and the planted fault aux_bias_from_main takes gm_cancellation to 0.00 dB (signoff run of 25 December 2026).
    * - G5
      - A 200 ohm termination breaks p1db and iip3_trim at ss_cold.
      - minor

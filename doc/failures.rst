@@ -204,3 +204,28 @@ and GN for the main pair, QP and QN for the switches), which both netlists name 
 leaves out dummies, whose drain and source share a net. The commutation window moved from the
 LO leaf bench into the headroom bench for the same reason.
 
+
+Model sweep took the auxiliary bias for granted
+-----------------------------------------------
+
+The first cut of the model's DC sweep forced the auxiliary gates about V(IAUX) and the main
+gates about VB_MAIN, as the schematic wires them. The planted fault that ties the auxiliary
+bias resistors to VB_MAIN then left the model's transconductor cancelling at 9.93 dB, while the
+drains-held transistors read 0.00 dB, so gm_cancellation could not catch the slip and
+gm_model_error read 10.1 dB (``signoff run signoff/mixer.toml --only faults``, extracted core).
+The sweep now forces each gate about the rest level that the transfer run's operating point
+gives it with the gates free, so the bias comes from the circuit as drawn. On the clean design
+the figures moved by 0.01 dB, and under the fault gm_cancellation reads 0.00 dB, with the
+model 0.03 dB from the transistors.
+
+Model IIP2 misses the term that sets the transistors'
+-----------------------------------------------------
+
+Over the 10 mismatch samples of ``make iip2-mismatch`` (schematic, code 8) the model's IIP2
+reads 6 to 31 dB above the two-tone IIP2 of the transistors in nine samples and 3.1 dB below
+in one. The model holds the transconductor halves' second-order currents, from their own
+swept curves, and the measured linear feedthrough of the quad, loads and followers. The rest
+of the transistors' IM2 is made elsewhere, and we have not isolated it. IM2 made in the quad
+from the RF at the switches' common source, with offset switches, is a term the model does
+not take in. The stretch row iip2_model stays the model's figure, and the transistors' least
+sample (+36.1 dBm) is shown beside it.

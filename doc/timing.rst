@@ -41,6 +41,12 @@ core cells extracted. Five benches ran at once, so the wall times are longer tha
      - 6.4 s
      - one noise analysis per switch state, sparse solver
 
+The benches of the error and noise model were added later and were not timed this way. Each
+model condition adds one two-tone run at code 0 (about 93 s) to its DC sweeps, AC points and
+operating point (about 20 s of wall time together), so trim now runs five two-tone runs, the
+model bench one at tt and two at ss_cold and ff_hot, with a feedthrough transient beside it on
+each mismatch sample, and gm_alone two drains-held transients of mixer_gm.
+
 A two-tone run on the extracted core misses the 60 s budget by about half. Most of its time
 goes into the coupling capacitors; joining the fingers would halve it but changes the gate
 capacitance, so we have not done it.
@@ -49,5 +55,7 @@ CI wall time
 ------------
 
 ``.ci/run`` on a clean clone, with an empty HOME, took 1,093 s of wall time on 25 December
-2026. The unit tests took 16 s, and the mixer's configuration 991 s for its rows and 71 s for
-its planted fault, while the crossings and the four drawn cells' configurations ran beside it.
+2026 before the model's benches were added, with 991 s for the rows of the mixer's
+configuration. With them, the rows of the mixer's configuration took 1,387 s of wall time in
+the clean run of ``signoff run signoff/mixer.toml --only faults`` (25 December 2026), which
+runs them four benches at a time before the planted faults, and the faults 61 s more.

@@ -184,6 +184,7 @@ def twotone(time, if_diff, rf_diff, pin_dbm, start, window, rf=(2.50e9, 2.55e9),
     worse = "low" if iip3_low <= iip3_high else "high"
     worse_tone = tones[im3_low] if worse == "low" else tones[im3_high]
 
+    ratio_low, ratio_high = im3_ratios(tones[fundamental_low], tones[fundamental_high], tones[im3_low], tones[im3_high])
     return {
         "gain_db": level[fundamental_low] - _level_db(drive[rf_low]),
         "iip3_low_dbm": iip3_low,
@@ -192,7 +193,29 @@ def twotone(time, if_diff, rf_diff, pin_dbm, start, window, rf=(2.50e9, 2.55e9),
         "im3_side": worse,
         "iip2_dbm": pin_dbm + level[fundamental_low] - level[im2],
         "im3_watts": abs(worse_tone) ** 2 / 2,
+        "fundamental": tones[fundamental_low],
+        "ratio_low": ratio_low,
+        "ratio_high": ratio_high,
     }
+
+
+def im3_ratios(fundamental_low, fundamental_high, im3_low, im3_high):
+    """Each IM3 phasor over its own side's fundamental, with the tones' phases taken out.
+
+    The phase of the low product is referred to 2 phi(low) - phi(high) and that of the
+    high product to 2 phi(high) - phi(low), which cancels the LO phase, the time origin and
+    any delay that is linear in frequency. A memoryless stage then gives a real ratio,
+    positive where its third-order term expands. IIP3 is Pin - 10 log10 |ratio|.
+    """
+    values = [complex(value) for value in (fundamental_low, fundamental_high, im3_low, im3_high)]
+    if any(not (math.isfinite(value.real) and math.isfinite(value.imag)) for value in values):
+        raise ValueError("non-finite phasor")
+    low, high, product_low, product_high = values
+    if low == 0 or high == 0:
+        raise ValueError("a fundamental is zero")
+    ratio_low = product_low * low.conjugate() ** 2 * high / (abs(low) ** 3 * abs(high))
+    ratio_high = product_high * high.conjugate() ** 2 * low / (abs(high) ** 3 * abs(low))
+    return ratio_low, ratio_high
 
 
 # ONE-TONE SELF-TEST
@@ -302,6 +325,7 @@ def main(argv=None):
             figures = twotone(time, if_diff, rf_diff, arguments.pin, arguments.start, arguments.window,
                               rf=tuple(arguments.rf), lo=arguments.lo)
             figures["im3_side_high"] = 1 if figures.pop("im3_side") == "high" else 0
+            figures = {name: value for name, value in figures.items() if not isinstance(value, complex)}
         else:
             spurs = selftest(time, if_diff, arguments.start, arguments.window,
                              rf=arguments.rf, lo=arguments.lo, bins=tuple(arguments.bins))

@@ -1,0 +1,316 @@
+Datasheet
+=========
+
+The ossicle mixer is a double-balanced Gilbert downconversion mixer for a 2.4 GHz receiver,
+built as a hard macro on IHP SG13G2 with sg13_lv MOS, rppd resistors and MIM capacitors. Its RF
+transconductor places a main pseudo-differential pair in strong inversion beside an auxiliary
+pair biased near threshold, whose gm3 terms have opposite signs. A 4-bit current DAC sets the
+auxiliary bias, and the code is trimmed once per part at the tester (1.2 V, 27 C) and held.
+A CML LO buffer drives the switching quad through coupling capacitors, rppd loads set the IF
+gain, and source followers drive the next stage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - RF_P, RF_N
+     - input
+     - RF, 100 ohm across the pins, AC-coupled to the transconductor gates
+   * - LO_P, LO_N
+     - input
+     - LO, AC-coupled inside the macro
+   * - IF_P, IF_N
+     - output
+     - IF from source followers, each for 1 kohm to the next stage's virtual ground and 0.5 pF
+   * - IREF
+     - input
+     - 50 uA into the pin, flat over temperature
+   * - TRIM0 to TRIM3
+     - input
+     - static trim code, TRIM3 the MSB; code 0 turns the auxiliary pair off
+
+Operating range and test conditions
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF
+     - 2.50 GHz; two tones at 2.50 and 2.55 GHz, -20 dBm available each, from 50 ohm per side
+   * - LO
+     - 2.25 GHz trapezoid with 40 ps edges, 0.6 V peak-to-peak EMF per side from 50 ohm
+   * - IF
+     - 250 MHz, into 1 kohm per side to a common node and 0.5 pF per side
+   * - Corners
+     - tt (1.2 V, 27 C); ss_cold (ss, 1.08 V, -40 C, wcs passives); ff_hot (ff, 1.32 V, 85 C, bcs passives)
+   * - Crossings
+     - ss_hot (ss, 1.08 V, 85 C, bcs); ff_hot_low (ff, 1.08 V, 85 C, bcs); ff_cold (ff, 1.32 V, -40 C, wcs)
+
+Gain is the 250 MHz phasor of IF_P - IF_N at the load over the 2.50 GHz phasor of RF_P - RF_N
+at the pins. IIP3 takes the worse of the IM3 products at 200 and 350 MHz. The trim procedure
+measures IM3 power at codes 4, 8 and 12 at the tester condition and returns the vertex of the
+quadratic, clamped to codes 1 to 15.
+
+Figures
+-------
+
+Every figure below comes from the CI run of a clean clone (``.ci/run``, which runs
+``signoff run`` on each configuration in signoff/) on 25 December 2026, except where the run is
+named. The source says what was simulated. "Extracted core" means mixer_gm, mixer_quad,
+mixer_load and mixer_trim_dac from Magic's capacitance extraction of their layout, with
+mixer_bias, mixer_lo_buffer and mixer_if_buffer from the schematic. "Model" means the error and
+noise model (note "Error and noise model"), whose parameters come from simulations of the
+extracted core made in the same run. Rows judged at every corner give the worst of tt, ss_cold
+and ff_hot, and the crossing rows the worst of all six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Run
+   * - Conversion gain at tt
+     - at least 3 dB
+     - 4.86 dB
+     - tt
+     - extracted core
+     - twotone, rows function_tt and gain_layout
+   * - Conversion gain, every corner
+     - at least 3 dB
+     - 4.86 dB
+     - tt
+     - extracted core
+     - twotone, rows function and gain_layout
+   * - Conversion gain where the ranges cross
+     - at least 3 dB
+     - 3.31 dB
+     - ff_hot_low
+     - schematic
+     - signoff/crossings.toml, twotone, row gain_crossing
+   * - IIP3 at the procedure's code, every corner
+     - at least 0 dBm
+     - +2.03 dBm
+     - ss_cold
+     - extracted core
+     - trim, row iip3_trim
+   * - IIP3 at the procedure's code, 4 mismatch samples
+     - at least 0 dBm
+     - +3.25 dBm
+     - tt sample 4
+     - extracted core
+     - trim, row iip3_trim_mismatch
+   * - IIP3 after trim, extracted core
+     - at least -1 dBm
+     - +3.56 dBm
+     - tt
+     - extracted core
+     - trim_layout, row iip3_trim_layout
+   * - IIP3 gain of the procedure's code over code 0 (cancellation)
+     - at least 3 dB
+     - -0.14 dB, out of reach
+     - tt
+     - extracted core
+     - codesweep, row cancellation
+   * - The same for the transconductor alone, beside it
+     - none
+     - +9.85 dB (model), +10.2 dB (transistors)
+     - tt
+     - model and extracted mixer_gm
+     - gm_alone
+   * - Input 1 dB compression
+     - at least -10 dBm
+     - -7.06 dBm
+     - ss_cold
+     - extracted core
+     - trim, row p1db
+   * - Code loss, every corner
+     - at most 1 dB
+     - 0.00 dB
+     - tt, ss_cold, ff_hot
+     - model
+     - model, row code_loss
+   * - Code loss, 10 mismatch samples
+     - at most 1 dB
+     - 0.00 dB
+     - every sample
+     - model
+     - model, row code_loss_mismatch
+   * - Code loss on transistors
+     - at most 1 dB
+     - 0.14 dB
+     - tt
+     - extracted core
+     - codesweep, row code_loss_tt
+   * - Model against transistors at the procedure's code
+     - at most 2 dB
+     - 0.42 dB
+     - tt
+     - model and extracted core
+     - trim, row model_error
+   * - Model's transconductor, best code over code 0
+     - at least 6 dB
+     - 9.85 dB
+     - tt
+     - model
+     - gm_alone, project row gm_cancellation
+   * - Model's transconductor against mixer_gm, drains held
+     - at most 1 dB
+     - 0.32 dB
+     - tt
+     - model and extracted mixer_gm
+     - gm_alone, project row gm_model_error
+   * - Supply power, LO running
+     - at most 12 mW
+     - 11.39 mW
+     - tt
+     - extracted core
+     - twotone, row power
+   * - Least Vds - Vdsat of Gm and quad, at rest
+     - at least 0 mV
+     - +48.2 mV
+     - ss_cold
+     - extracted core
+     - headroom, row saturation
+   * - Main devices at rest, every corner and crossing
+     - at least 0 mV
+     - +2.98 mV
+     - ss_hot
+     - schematic
+     - signoff/crossings.toml, headroom, row rest_margin_main
+   * - Quad switches at rest, every corner and crossing
+     - at least 0 mV
+     - +99.7 mV
+     - ff_hot_low
+     - schematic
+     - signoff/crossings.toml, headroom, row rest_margin_quad
+   * - LO at the quad gates, peak per side
+     - at least 0.3 V
+     - 0.348 V
+     - ff_hot_low
+     - schematic
+     - signoff/crossings.toml, lo_swing, row lo_at_quad
+   * - Follower sink margin at the -10 dBm trough
+     - at least 0 mV
+     - +75.9 mV
+     - ss_hot
+     - schematic
+     - signoff/crossings.toml, if_buffer, row follower_sink
+   * - Peak Vgs, Vgd and Vgb of every lv MOS
+     - at most 1.65 V
+     - 1.45 V
+     - ff_cold
+     - schematic
+     - signoff/crossings.toml, stress, row terminal_voltage
+   * - IIP2 of the extracted core, no mismatch
+     - at least 45 dBm
+     - +72.1 dBm
+     - tt
+     - extracted core
+     - twotone_layout, row layout_iip2
+   * - IIP2 under mismatch, 10 samples (stretch)
+     - at least 35 dBm
+     - +57.0 dBm
+     - tt sample 4
+     - model
+     - model, row iip2_model
+   * - IIP2 under mismatch on transistors, beside it
+     - none
+     - +36.1 dBm
+     - tt sample 5
+     - schematic
+     - ``make iip2-mismatch``, 25 December 2026
+   * - DSB noise figure, estimate (stretch)
+     - at most 12 dB
+     - 12.27 dB, missed
+     - ff_hot
+     - model on the extracted core's .noise
+     - noise, row nf_dsb
+   * - Trim DAC monotonic, 10 mismatch samples
+     - monotonic
+     - every sample
+     - tt
+     - extracted core
+     - dac, row dac_monotonic_mismatch
+   * - mixer_gm transconductance at 2.5 GHz, drains held
+     - at least 10.4 mS
+     - 11.72 mS
+     - ff_hot
+     - extracted mixer_gm
+     - signoff/mixer_gm.toml
+   * - mixer_quad current gain
+     - at least 0.56
+     - 0.626
+     - ff_hot
+     - extracted mixer_quad
+     - signoff/mixer_quad.toml
+   * - mixer_load IF pole
+     - at least 0.6 GHz
+     - 0.712 GHz
+     - ss_cold
+     - extracted mixer_load
+     - signoff/mixer_load.toml
+   * - mixer_trim_dac monotonic
+     - monotonic
+     - monotonic
+     - every corner
+     - extracted mixer_trim_dac
+     - signoff/mixer_trim_dac.toml
+
+Areas of the drawn cells: mixer_gm 9,300 um², mixer_quad 6,731 um², mixer_load 1,281 um² and
+mixer_trim_dac 664 um², each DRC-clean and LVS-matched in its own configuration.
+
+Cancellation is out of reach in this topology. The back end (quad, load and the nodes between
+them) sets IIP3 about 10 dB below the transconductor's uncancelled IIP3, so removing the
+transconductor's IM3 cannot move the mixer by 3 dB, and the row carries three recorded attempts
+(note "Cancellation and the back end's IM3").
+
+The model's IIP2 reads 6 to 31 dB above the transistors in 9 of 10 samples on the schematic,
+so the stretch row iip2_model is optimistic (note "Corners, crossings and mismatch").
+
+Plots
+-----
+
+``make plots`` draws the first three plots with doc/plots.py from the logs of a run in build/,
+and each plot names its run in its caption. The ones here come from the clean run of the rows in
+``signoff run signoff/mixer.toml --only faults``, from ``signoff run signoff/crossings.toml``
+and from ``make pinsweep``, all of 25 December 2026. The figures of the table above are the
+same in both runs.
+
+.. image:: iip3_code.png
+
+IIP3 against trim code at tt: the whole mixer on transistors (codesweep) and from the model,
+and the transconductor alone from the model and on transistors with its drains held
+(gm_alone). The model follows the slope from code 1 to 15 and overstates the step from code 0.
+
+.. image:: corners.png
+
+Conversion gain and IIP3 at code 8 over the corners (extracted core) and the crossings
+(schematic).
+
+.. image:: pin_sweep.png
+
+Fundamental and worse IM3 at the IF against input power per tone at tt and code 8, from
+``make pinsweep`` on the extracted core, with the slope-1 and slope-3 lines fitted from -30 to
+-20 dBm.
+
+.. image:: core_layout.png
+
+The drawn core: mixer_gm, mixer_quad, mixer_load and mixer_trim_dac.

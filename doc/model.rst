@@ -1,0 +1,176 @@
+Error and noise model
+=====================
+
+The model (ossicle/model.py) predicts the mixer's IIP3 against trim code, the code that the
+trim procedure returns and the IIP3 it loses against the best code, IIP2 under mismatch, and
+the DSB noise figure. Its parameters come from short simulations of the same netlists at the
+same corner, made in CI by the benches model, trim and gm_alone (ossicle/characterize.py), so a
+model figure is only as good as the netlist it was taken from. In signoff/mixer.toml that is
+the extracted core.
+
+Transconductor
+--------------
+
+The drains of mixer_gm are held by DC sources at the quad-source level, which is the whole
+mixer's GM_P and GM_N at rest (code 8, LO at its mean, 0.311 V at tt). With the drains held,
+each device half carries a current that depends on its own gate alone, so the differential
+drain current is
+
+.. math::
+
+   I_d(t) = \sum_{k \in \{main, aux\}} i_{k,p}\big(u_{k,p}(t)\big) - i_{k,n}\big(u_{k,n}(t)\big)
+
+where :math:`i_{k,s}(u)` is the drain current of half *s* of pair *k* against its gate voltage
+from rest. Each curve is a DC sweep of that pair's gates, forced differentially over ±120 mV in
+2 mV steps about the rest level that the operating point gives them when they are free, with
+the other pair at rest. The bias therefore comes from the circuit as drawn, and forcing the
+gates differentially keeps the bias resistors' currents from moving the rest point. gm1, gm2 and gm3
+are the first three derivatives at rest, from a fifth-order fit over ±50 mV, and are printed.
+
+Each gate sees :math:`u_{k,s}(t) = \mathrm{Re}\{H_{k,s}\, e\, (e^{j\omega_1 t} + e^{j\omega_2 t})\}`,
+where *e* is the source EMF per tone on RF_P and :math:`H_{k,s}` the complex gate voltage per
+volt of EMF at 2.5 GHz, from an AC run with the 50 ohm sources and the 100 ohm termination
+(0.497 at tt). The IM3 is taken from the swept curves themselves at the bench's gate amplitude,
+by passing the two tones through the curves and reading the products from a DFT. Near the null
+the fifth-order terms matter, and a gm3-only estimate misplaces it (review finding R7).
+
+For each side the IM3 phasor is divided by its own fundamental, with the tones' phases taken
+out:
+
+.. math::
+
+   \rho_{low} = \frac{P_{2\omega_1-\omega_2}}{|F_1|}\, e^{-j(2\varphi_1 - \varphi_2)}, \qquad
+   \rho_{high} = \frac{P_{2\omega_2-\omega_1}}{|F_2|}\, e^{-j(2\varphi_2 - \varphi_1)}
+
+This ratio does not depend on the LO phase, the time origin or a delay that is linear in
+frequency, so the same formula applies to the model, to the drains-held transistor run and to
+the IF of the whole mixer (tones.im3_ratios). A memoryless stage gives a real ratio, negative
+where it compresses. IIP3 is :math:`P_{in} - 10 \log_{10} \max |\rho|`.
+
+Back end
+--------
+
+The quad, load and IF buffer set most of the mixer's IM3 (note "Cancellation and the back end's
+IM3"), so the model carries their term from one two-tone run of the whole mixer at code 0 at the
+same corner:
+
+.. math::
+
+   \rho_{be} = \rho_{mixer}(0) - \rho_{gm}(0), \qquad
+   \rho(c) = \rho_{gm}(c) + \rho_{be} \left|\frac{F(c)}{F(0)}\right|^2
+
+The two terms add as phasors and not in power. They are made by the same two tones on one
+signal path, so they are coherent, and their relative phase is a property of the circuit. The
+code-0 run gives that phase directly once the tones' phases are taken out, so no second code is
+needed to fix it, and the comparison at the procedure's code stays a test of the model. The back
+end's ratio is scaled by the square of the transconductor's fundamental, because a third-order
+product of the back end grows as the cube of its drive and the fundamental as its first power.
+The same run gives the conversion from drain current to IF volts, which turns the model's ratio
+into the IM3 power that the procedure reads.
+
+Procedure and code loss
+-----------------------
+
+At the tester condition (the corner's process and passives, 1.2 V, 27 C) the model's IM3 power
+at codes 4, 8 and 12 goes through the trim procedure itself (ossicle/trim.py). At the corner the
+model gives IIP3 at every code, and code_loss is the best code's IIP3 less that of the
+procedure's code. At corners other than tt the bench builds the model twice, once at each
+condition, each with its own code-0 run.
+
+IIP2 under mismatch
+-------------------
+
+On a mismatch sample the halves' curves differ, and each half's current at the tones'
+difference frequency (50 MHz) is taken from its own curve. That current reaches the IF only
+through the mismatch of the switches and loads. A run of the whole mixer with the LO running,
+RF quiet and test currents of 200 uA sunk at GM_P (100 MHz) and GM_N (150 MHz) measures that
+path as IF volts per ampere of each drain (:math:`T_p`, :math:`T_n`). Then
+
+.. math::
+
+   IIP2 = P_{in} + 20 \log_{10}
+   \frac{G\,|F_1|}{|T_p\, I_{2,p} + T_n\, I_{2,n}|}
+
+where *G* is the conversion from the code-0 run. The test frequencies are chosen so that no
+product below fourth order of the two test currents lands on either of them. IM2 made inside
+the quad from the RF itself (the RF at the switches' common source moving the commutation
+instants of offset switches) is not in the model. The bench prints IIP2 only on mismatch
+samples. The layout's own balance is judged by layout_iip2 on transistors.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise bench runs ``.noise`` with the quad's gates
+forced so that the switches are held each way, and the model combines the two input-referred
+densities :math:`v_1` and :math:`v_2`. With the source noise :math:`4kT_0 \cdot 100\ \Omega`
+at 290 K,
+
+.. math::
+
+   NF_{held} = 10 \log_{10} \frac{(v_1^2 + v_2^2)/2 + 4kT_0 R_S}{4kT_0 R_S}, \qquad
+   NF_{DSB} = NF_{held} + 10 \log_{10}\frac{\pi^2}{8}
+
+because the held gain is π/2 times the conversion gain. It is an estimate and is labelled as
+one.
+
+Agreement with the transistors
+------------------------------
+
+The figures below are from the signoff run of 25 December 2026 on the extracted core, at tt:
+the benches gm_alone and model for the model, gm_alone for the drains-held transconductor, and
+codesweep for the whole mixer on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+     - Transistors
+   * - Transconductor alone, code 0
+     - +13.65 dBm
+     - +13.60 dBm
+   * - Transconductor alone, code 1 (the model's best)
+     - +23.50 dBm
+     - +23.82 dBm
+   * - Whole mixer, code 0 (the calibration)
+     - +3.71 dBm
+     - +3.71 dBm
+   * - Whole mixer, code 4 (the procedure's code on transistors)
+     - +3.98 dBm
+     - +3.56 dBm
+   * - Whole mixer, code 15
+     - +3.86 dBm
+     - +3.43 dBm
+
+Main pair at tt: gm1 14.3 mS, gm3 -0.100 A/V³ per half. The auxiliary half at code 8 gives
+0.48 mS and +0.127 A/V³, and its gm3 moves by only 6 % from code 4 to 12, because the pair sits
+near the peak of its gm3 curve rather than deep in weak inversion. The null therefore lies
+between codes 0 and 1, and the procedure's pedestal puts code 1 just past it.
+
+From code 1 to 15 the model follows the transistors' slope, through the back end's growing
+drive (it loses 0.14 dB and the transistors 0.19 dB). From code 0 to 1 the model gains 0.29 dB and the transistors
+lose 0.09 dB. The transconductor's code-0 term reaches the IF of the whole mixer at about a quarter of
+what the drains-held run gives it, which the model does not take in. Its error
+at the procedure's code is therefore about 0.4 dB at tt, reading high, against the 2 dB row.
+
+In the signoff run of 25 December 2026 (extracted core), model_error reads 0.42 dB at tt,
+0.33 dB at ss_cold and 0.30 dB at ff_hot, and 0.43 to 0.47 dB on the 4 mismatch samples of
+the trim bench. On the model, the procedure returns code 1 at every corner and in every sample,
+because the model's IM3 at codes 4, 8 and 12 rises along a quadratic whose vertex lies below 1.
+On transistors the same three readings bend the other way, so the procedure falls back to the
+least of them and returns code 4. Both choices land within 0.15 dB of the best code, since the
+back end holds IIP3 nearly flat from code 1 to 15.
+
+Under mismatch the model's IIP2 reads 6 to 31 dB above the two-tone IIP2 of the transistors in
+9 of 10 samples on the schematic (note "Corners, crossings and mismatch"). The halves'
+second-order currents and their linear feedthrough do not set the transistors' IM2 in those
+samples, so the model's IIP2 is optimistic there and does not rank the samples as the
+transistors do.
+
+Cost
+----
+
+At each condition the model takes one operating point of the whole mixer, one DC run of 32
+sweeps of 121 points and one AC run of 16 points, about 20 s together on the extracted core,
+besides the code-0 two-tone run (about 90 s). The feedthrough run on mismatch samples is a
+further two-tone-length transient.

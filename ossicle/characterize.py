@@ -1,0 +1,231 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ossicle import model, sim, tones
+
+CODES = tuple(range(16))
+SWEEP = (-0.12, 0.12, 0.002)  # V from rest on each gate, over twice the peak at -20 dBm per tone
+TRANSFER_HZ = 2.5e9
+START = 5e-9
+WINDOW = 20e-9
+FEED_AMPS = 200e-6  # test current at each Gm drain, a tenth of the rest current
+FEED_HZ = (100e6, 150e6)  # GM_P and GM_N; no product of order below 4 lands on either
+
+# The bias, DAC and transconductor as in the mixer, with the drains held by DC sources
+GM_CELLS = """vdd VDD 0 {{vdd}}
+iref VDD IREF 50u
+vtrim0 TRIM0 0 0
+vtrim1 TRIM1 0 0
+vtrim2 TRIM2 0 0
+vtrim3 TRIM3 0 0
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
+xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
+vholdp GM_P 0 {level_p:.5f}
+vholdn GM_N 0 {level_n:.5f}
+"""
+
+# The gates are forced about the rest levels that the transfer run finds with them free, so
+# the sweep takes its bias from the circuit as drawn. Each pair moves differentially, so that
+# its bias resistors' currents cancel where they meet and the rest point does not move.
+SWEEP_DECK = """* transconductor DC sweeps, drains held at the quad-source level
+{header}
+.include "{netlist}"
+.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+{cells}rsp RF_P 0 50
+rsn RF_N 0 50
+vmain XM 0 0
+vaux XA 0 0
+vrestgp RGP 0 0
+vrestgn RGN 0 0
+vrestap RAP 0 0
+vrestan RAN 0 0
+bgp xgm.gp 0 v=v(RGP)+v(XM)
+bgn xgm.gn 0 v=v(RGN)-v(XM)
+bap xgm.ap 0 v=v(RAP)+v(XA)
+ban xgm.an 0 v=v(RAN)-v(XA)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+{steps}
+.endc
+.end
+"""
+
+TRANSFER_DECK = """* transconductor EMF-to-gate transfer, drains held at the quad-source level
+{header}
+.include "{netlist}"
+{cells}vrfp RFSP 0 dc 0 ac 1
+vrfn RFSN 0 dc 0 ac 1 180
+rsp RFSP RF_P 50
+rsn RFSN RF_N 50
+.control
+{steps}
+.endc
+.end
+"""
+
+GM_ALONE_DECK = """* transconductor alone, two tones, drains held at the quad-source level
+{header}
+.include "{netlist}"
+.param emf={emf:.9g}
+{cells}vrf1p RF1P 0 sin(0 {{emf}} 2.50g)
+vrf2p RFSP RF1P sin(0 {{emf}} 2.55g)
+vrf1n RF1N 0 sin(0 {{-emf}} 2.50g)
+vrf2n RFSN RF1N sin(0 {{-emf}} 2.55g)
+rsp RFSP RF_P 50
+rsn RFSN RF_N 50
+.tran 2p 25n 0 2p
+.control
+{trims}
+save v(rf_p) v(rf_n) vholdp#branch vholdn#branch
+run
+let held = vholdp#branch - vholdn#branch
+let rfd = v(rf_p) - v(rf_n)
+linearize held rfd
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt held rfd
+.endc
+.end
+"""
+
+GATES = {("main", "p"): "gp", ("main", "n"): "gn", ("aux", "p"): "ap", ("aux", "n"): "an"}
+
+
+# CONDITIONS
+
+def supply(header_text):
+    match = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
+    if not match:
+        raise sim.SimulationError("the header has no .param vdd line")
+    return float(match[1])
+
+
+def trims(code, vdd):
+    """alter lines that set the DAC's pins to code."""
+    return [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def rest_levels(header_text, netlist, folder):
+    """GM_P, GM_N and IFL_P of the whole mixer at rest, code 8, LO at its mean."""
+    deck = sim.twotone_deck(header_text, netlist, 8, -200.0, tones=1, stop="9n", power=False)
+    deck = sim.with_control(deck, ["op", "print v(xdut.gm_p) v(xdut.gm_n) v(xdut.ifl_p)"])
+    log = sim.run(deck, folder, "op")
+    return {name: sim.measured(log, f"v(xdut.{name})") for name in ("gm_p", "gm_n", "ifl_p")}
+
+
+def _cells(header_text, levels):
+    return GM_CELLS.format(level_p=levels["gm_p"], level_n=levels["gm_n"])
+
+
+# TRANSCONDUCTOR FROM DC SWEEPS AND ONE AC POINT
+
+def sweeps(header_text, netlist, levels, rests, folder, codes=CODES):
+    """Main and auxiliary sweeps at each code about the gates' rest levels, as {code: {device: sweep}}."""
+    vdd = supply(header_text)
+    low, high, step = SWEEP
+    steps = []
+    for code in codes:
+        steps += trims(code, vdd)
+        steps += [f"alter vrest{net} dc={rests[code][net]:.9f}" for net in GATES.values()]
+        for device, source in (("main", "vmain"), ("aux", "vaux")):
+            steps += [f"dc {source} {low} {high} {step}",
+                      "let drain_p = -vholdp#branch",
+                      "let drain_n = -vholdn#branch",
+                      f"wrdata {device}{code}.txt drain_p drain_n"]
+    deck = SWEEP_DECK.format(header=header_text, netlist=netlist, cells=_cells(header_text, levels),
+                             steps="\n".join(steps))
+    sim.run(deck, folder, "sweep")
+    return {code: {device: model.read_sweep(Path(folder) / f"{device}{code}.txt") for device in model.DEVICES}
+            for code in codes}
+
+
+def transfers(header_text, netlist, levels, folder, codes=CODES):
+    """Gate rest levels, and gate volts per volt of EMF on side p at 2.5 GHz.
+
+    Returns ({code: {net: volts}}, {code: {(device, side): complex}}).
+    """
+    vdd = supply(header_text)
+    steps = []
+    for code in codes:
+        steps += trims(code, vdd)
+        steps.append("op")
+        for net in GATES.values():
+            steps += [f"let rest_{net}_{code} = v(xgm.{net})", f"print rest_{net}_{code}"]
+        steps.append(f"ac lin 1 {TRANSFER_HZ:g} {TRANSFER_HZ:g}")
+        for key, net in GATES.items():
+            name = f"{key[0]}_{key[1]}_{code}"
+            steps += [f"let {name}_re = real(v(xgm.{net}))", f"let {name}_im = imag(v(xgm.{net}))",
+                      f"print {name}_re {name}_im"]
+    deck = TRANSFER_DECK.format(header=header_text, netlist=netlist, cells=_cells(header_text, levels),
+                                steps="\n".join(steps))
+    log = sim.run(deck, folder, "transfer")
+    rests, result = {}, {}
+    for code in codes:
+        rests[code] = {net: sim.measured(log, f"rest_{net}_{code}") for net in GATES.values()}
+        result[code] = {}
+        for key in GATES:
+            name = f"{key[0]}_{key[1]}_{code}"
+            result[code][key] = complex(sim.measured(log, f"{name}_re"), sim.measured(log, f"{name}_im"))
+    return rests, result
+
+
+def transconductors(header_text, netlist, levels, folder, codes=CODES):
+    """The model's transconductor at each code, from the sweeps and the AC transfer."""
+    folder = Path(folder)
+    rests, gates = transfers(header_text, netlist, levels, folder / "transfer", codes)
+    swept = sweeps(header_text, netlist, levels, rests, folder / "sweep", codes)
+    result = {}
+    for code in codes:
+        curves = {}
+        for device in model.DEVICES:
+            curves[(device, "p")], curves[(device, "n")] = model.halves(swept[code][device])
+        result[code] = model.Transconductor(curves=curves, transfer=gates[code])
+    return result
+
+
+# TRANSISTOR RUNS
+
+def gm_alone(header_text, netlist, levels, code, pin, folder):
+    """Two-tone run of the transconductor alone, read as the holding sources' current."""
+    deck = GM_ALONE_DECK.format(header=header_text, netlist=netlist, emf=model.emf_per_tone(pin),
+                                cells=_cells(header_text, levels), trims="\n".join(trims(code, supply(header_text))))
+    sim.run(deck, folder, "gm")
+    wave = tones.read_waveform(Path(folder) / "wave.txt")
+    return tones.twotone(wave["time"], wave["held"], wave["rfd"], pin, START, WINDOW, lo=0.0)
+
+
+def feedthrough(header_text, netlist, code, folder):
+    """IF volts per ampere of low-frequency current sunk at GM_P and at GM_N, LO running, RF quiet."""
+    deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, power=False)
+    sources = [f"iinjp xdut.gm_p 0 sin(0 {FEED_AMPS:g} {FEED_HZ[0]:g})",
+               f"iinjn xdut.gm_n 0 sin(0 {FEED_AMPS:g} {FEED_HZ[1]:g})"]
+    if deck.count("\n.tran ") != 1:
+        raise sim.SimulationError("the two-tone deck has no single .tran line")
+    deck = deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
+    sim.run(deck, folder, "feed")
+    wave = tones.read_waveform(Path(folder) / "wave.txt")
+    # A sine source's phasor is -j times its amplitude
+    return tuple(tones.phasor(wave["time"], wave["ifd"], frequency, START, WINDOW) / (-1j * FEED_AMPS)
+                 for frequency in FEED_HZ)
+
+
+# THE MODEL AT ONE CONDITION
+
+def mixer_model(header_text, netlist, folder, pin):
+    """Transconductor at every code, and the back end from a code-0 two-tone run of the mixer.
+
+    Returns (transconductors, responses, back end, the code-0 run's figures).
+    """
+    folder = Path(folder)
+    levels = rest_levels(header_text, netlist, folder / "rest")
+    with ThreadPoolExecutor(2) as pool:
+        calibration = pool.submit(sim.twotone_figures, header_text, netlist, 0, pin, folder / "code0")
+        gms = transconductors(header_text, netlist, levels, folder)
+        measured = calibration.result()
+    emf = model.emf_per_tone(pin)
+    responses = {code: gm.response(emf) for code, gm in gms.items()}
+    return gms, responses, model.BackEnd.calibrate(measured, responses[0]), measured

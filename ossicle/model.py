@@ -1,0 +1,287 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from ossicle import tones
+
+DEVICES = ("main", "aux")
+SIDES = ("p", "n")
+SAMPLES = 1024  # points over one period of the model's two-tone grid
+TONE_BINS = (20, 21)  # the two tones, one bin apart like 2.50 and 2.55 GHz
+FIT_SPAN = 0.05  # V either side of rest for gm1 to gm3
+FIT_DEGREE = 5
+MIN_POINTS = 41
+
+
+# SWEEP FILES
+
+def read_sweep(path, columns=("drain_p", "drain_n")):
+    """A DC sweep written by wrdata: the sweep voltage first, then the named drain currents.
+
+    The sweep must rise in equal steps and hold zero. Any defect raises ValueError
+    (FileNotFoundError for a missing file).
+    """
+    with open(path, encoding="ascii", errors="replace") as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: empty sweep file")
+    names = rows[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} in header {' '.join(names)}")
+    body = rows[1:]
+    if len(body) < MIN_POINTS:
+        raise ValueError(f"{path}: {len(body)} points, at least {MIN_POINTS} needed")
+
+    table = np.empty((len(body), len(names)))
+    for index, fields in enumerate(body):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}: row {index + 2} has {len(fields)} fields, header has {len(names)}")
+        try:
+            table[index] = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}: row {index + 2} is not numeric") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+
+    sweep = table[:, 0]
+    steps = np.diff(sweep)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * np.mean(steps):
+        raise ValueError(f"{path}: sweep does not rise in equal steps")
+    if not sweep[0] < 0 < sweep[-1]:
+        raise ValueError(f"{path}: sweep {sweep[0]:g}..{sweep[-1]:g} V does not hold the rest point")
+    result = {"sweep": sweep}
+    for name in columns:
+        result[name] = table[:, names.index(name)]
+    return result
+
+
+# ONE DEVICE HALF
+
+@dataclass
+class Curve:
+    """Drain current of one device half against its own gate voltage from rest."""
+    gate: np.ndarray
+    drain: np.ndarray
+
+    def __post_init__(self):
+        order = np.argsort(self.gate)
+        self.gate = np.asarray(self.gate, dtype=float)[order]
+        self.drain = np.asarray(self.drain, dtype=float)[order]
+        self._spline = CubicSpline(self.gate, self.drain)
+
+    def __call__(self, gate):
+        gate = np.asarray(gate, dtype=float)
+        if gate.min() < self.gate[0] or gate.max() > self.gate[-1]:
+            raise ValueError(f"gate swing {gate.min():.4f}..{gate.max():.4f} V leaves the sweep "
+                             f"{self.gate[0]:.4f}..{self.gate[-1]:.4f} V")
+        return self._spline(gate)
+
+    def derivatives(self):
+        """gm1, gm2 and gm3 at rest (first to third derivative of the drain current)."""
+        near = np.abs(self.gate) <= FIT_SPAN + 1e-12
+        if np.count_nonzero(near) <= FIT_DEGREE + 2:
+            raise ValueError(f"too few sweep points within {FIT_SPAN} V of rest")
+        coefficients = np.polynomial.polynomial.polyfit(self.gate[near], self.drain[near], FIT_DEGREE)
+        return coefficients[1], 2 * coefficients[2], 6 * coefficients[3]
+
+
+def halves(sweep):
+    """The two halves of a differential sweep, gates at rest +x (side p) and rest -x (side n)."""
+    return Curve(sweep["sweep"], sweep["drain_p"]), Curve(-sweep["sweep"], sweep["drain_n"])
+
+
+# TRANSCONDUCTOR AT ONE CODE
+
+@dataclass
+class Transconductor:
+    """Drains held at the quad-source level.
+
+    curves[(device, side)] is that half's drain current against its gate, and
+    transfer[(device, side)] its gate voltage per volt of source EMF on side p at
+    2.5 GHz (side n is driven in antiphase, so its transfer carries the sign).
+    """
+    curves: dict
+    transfer: dict
+
+    def response(self, emf):
+        """Phasors of a two-tone drive with emf volts per tone on side p.
+
+        The drain currents are memoryless functions of the gates, so the swept
+        curves give the large-signal IM3 at the bench's own gate amplitude.
+        """
+        low, high = TONE_BINS
+        phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+        carrier = np.exp(1j * low * phase) + np.exp(1j * high * phase)
+        drain = {side: np.zeros(SAMPLES) for side in SIDES}
+        for (device, side), curve in self.curves.items():
+            gate = np.real(self.transfer[(device, side)] * emf * carrier)
+            drain[side] += curve(gate)
+
+        def bins(values):
+            spectrum = np.fft.fft(values) * 2 / SAMPLES
+            return {name: spectrum[index] for name, index in
+                    (("low", low), ("high", high), ("im3_low", 2 * low - high), ("im3_high", 2 * high - low),
+                     ("im2", high - low))}
+
+        differential = bins(drain["p"] - drain["n"])
+        ratio_low, ratio_high = tones.im3_ratios(differential["low"], differential["high"],
+                                                 differential["im3_low"], differential["im3_high"])
+        return Response(fundamental=differential["low"], ratio_low=ratio_low, ratio_high=ratio_high,
+                        im2_p=bins(drain["p"])["im2"], im2_n=bins(drain["n"])["im2"])
+
+    def derivatives(self):
+        return {key: curve.derivatives() for key, curve in self.curves.items()}
+
+
+@dataclass
+class Response:
+    fundamental: complex  # differential drain current at the lower tone, A
+    ratio_low: complex  # IM3 over fundamental, tones' phases taken out
+    ratio_high: complex
+    im2_p: complex  # each half's drain current at the difference frequency, A
+    im2_n: complex
+
+
+# FIGURES
+
+def emf_per_tone(pin_dbm):
+    """Source EMF per side for pin_dbm available per tone from 50 ohm per side."""
+    return math.sqrt(0.8 * 10 ** (pin_dbm / 10)) / 2
+
+
+def iip3_dbm(pin_dbm, ratio_low, ratio_high):
+    """IIP3 of the worse side."""
+    worst = max(abs(ratio_low), abs(ratio_high))
+    if not worst > 0:
+        raise ValueError("no IM3 in the model")
+    return pin_dbm - 10 * math.log10(worst)
+
+
+def small_signal_iip3_dbm(gm1, gm3, transfer):
+    """IIP3 of a stage i = gm1 v + gm3 v^3 / 6 whose gate sees transfer volts per volt of EMF."""
+    if gm1 == 0 or gm3 == 0 or transfer == 0:
+        raise ValueError("IIP3 needs non-zero gm1, gm3 and gate transfer")
+    gate = math.sqrt(8 * abs(gm1 / gm3))
+    return 10 * math.log10((2 * gate / abs(transfer)) ** 2 / 0.8)
+
+
+# WHOLE MIXER
+
+@dataclass
+class BackEnd:
+    """IM3 of the quad, load and IF buffer, as a ratio at the code-0 drive.
+
+    It is the code-0 two-tone run of the whole mixer less the transconductor's own
+    code-0 ratio, as phasors. Both terms come from the same tones through one signal
+    path, so they add as amplitudes with a fixed phase and not in power; the run gives
+    that phase directly once the tones' phases are taken out. The back end's ratio
+    grows as the square of the current that drives it, so it is scaled by the
+    transconductor's fundamental against code 0.
+    """
+    ratio_low: complex
+    ratio_high: complex
+    fundamental: complex  # transconductor fundamental at code 0, A
+    conversion: float  # IF volts at the load per ampere of differential drain current
+
+    @classmethod
+    def calibrate(cls, measured, code0):
+        """measured: tones.twotone of the code-0 run; code0: the model's code-0 Response."""
+        return cls(ratio_low=measured["ratio_low"] - code0.ratio_low,
+                   ratio_high=measured["ratio_high"] - code0.ratio_high,
+                   fundamental=code0.fundamental,
+                   conversion=abs(measured["fundamental"]) / abs(code0.fundamental))
+
+    def ratios(self, response):
+        scale = abs(response.fundamental / self.fundamental) ** 2
+        return response.ratio_low + self.ratio_low * scale, response.ratio_high + self.ratio_high * scale
+
+    def iip3_dbm(self, pin_dbm, response):
+        return iip3_dbm(pin_dbm, *self.ratios(response))
+
+    def im3_watts(self, response):
+        """Mean-square IF voltage of the worse IM3 tone, as the trim procedure reads it."""
+        low, high = self.ratios(response)
+        return (max(abs(low), abs(high)) * abs(response.fundamental) * self.conversion) ** 2 / 2
+
+
+def iip2_dbm(pin_dbm, response, backend, feed_p, feed_n):
+    """IIP2 from the halves' difference-frequency currents through the quad's feedthrough.
+
+    feed_p and feed_n are IF volts per ampere of low-frequency current sunk at GM_P
+    and GM_N; mismatch in the switches and loads sets them.
+    """
+    product = abs(feed_p * response.im2_p + feed_n * response.im2_n)
+    fundamental = backend.conversion * abs(response.fundamental)
+    if not product > 0:
+        raise ValueError("no IM2 in the model")
+    return pin_dbm + 20 * math.log10(fundamental / product)
+
+
+# NOISE ESTIMATE
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 100.0
+REFERENCE_KELVIN = 290.0
+
+
+def noise_figure_db(input_noise_held):
+    """DSB noise figure from the input-referred noise with the switches held each way.
+
+    input_noise_held holds the input noise density (V/sqrt(Hz)) of each held state,
+    with the source itself noiseless. The held gain is pi/2 times the conversion gain,
+    and the two sidebands carry the source noise, so the DSB figure is the held one
+    plus 10 log10(pi^2 / 8).
+    """
+    values = [float(value) for value in input_noise_held]
+    if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"two positive input noise densities needed, got {input_noise_held!r}")
+    held = (values[0] ** 2 + values[1] ** 2) / 2
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
+    held_db = 10 * math.log10((held + source) / source)
+    return held_db, held_db + 10 * math.log10(math.pi ** 2 / 8)
+
+
+def read_noise(path):
+    """Input noise of the two held states, one 'held_state_N = value' line each."""
+    found = {}
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for line in handle:
+            words = line.replace("=", " ").split()
+            if len(words) == 2 and words[0] in ("held_state_1", "held_state_2"):
+                if words[0] in found:
+                    raise ValueError(f"{path}: {words[0]} given twice")
+                try:
+                    found[words[0]] = float(words[1])
+                except ValueError:
+                    raise ValueError(f"{path}: {words[0]} is not a number") from None
+    missing = [name for name in ("held_state_1", "held_state_2") if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found["held_state_1"], found["held_state_2"]
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ossicle.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    noise = commands.add_parser("noise", help="DSB noise figure estimate from the held .noise runs")
+    noise.add_argument("file")
+    arguments = parser.parse_args(argv)
+    try:
+        held_db, dsb_db = noise_figure_db(read_noise(arguments.file))
+    except (OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"nf_held_db = {held_db:.4f}")
+    print(f"nf_dsb_db = {dsb_db:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ossicle import model, tones
+
+CASES = Path(__file__).resolve().parent / "cases"
+PIN = -20.0
+GM1 = 0.014  # S, near the main pair's
+GM3 = -0.10  # A/V^3, compressive like the main pair at rest
+TRANSFER = 0.5
+
+
+def write_sweep(path, drain_p, drain_n=None, low=-0.12, high=0.12, step=0.002):
+    sweep = np.arange(round((high - low) / step) + 1) * step + low
+    drain_n = drain_p if drain_n is None else drain_n
+    lines = ["v-sweep drain_p drain_n"]
+    lines += [f"{x:.15e} {drain_p(x):.15e} {drain_n(-x):.15e}" for x in sweep]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cubic(gm1=GM1, gm3=GM3, rest=2e-3):
+    return lambda v: rest + gm1 * v + gm3 * v ** 3 / 6
+
+
+def stage(tmp_path, main=None, aux=None, transfer=TRANSFER):
+    """A transconductor whose main pair follows main(v) and auxiliary pair aux(v) on both halves."""
+    curves, gates = {}, {}
+    for device, law in (("main", main or cubic()), ("aux", aux or (lambda v: 0 * v))):
+        sweep = model.read_sweep(write_sweep(tmp_path / f"{device}.txt", law))
+        curves[(device, "p")], curves[(device, "n")] = model.halves(sweep)
+        gates[(device, "p")], gates[(device, "n")] = transfer, -transfer
+    return model.Transconductor(curves=curves, transfer=gates)
+
+
+def expected_iip3(gm1=GM1, gm3=GM3, transfer=TRANSFER):
+    gate = math.sqrt(8 * abs(gm1 / gm3))
+    return 10 * math.log10((2 * gate / transfer) ** 2 / 0.8)
+
+
+# SWEEP FILES
+
+def test_sweep_reads_columns(tmp_path):
+    sweep = model.read_sweep(write_sweep(tmp_path / "s.txt", cubic()))
+    assert sweep["sweep"][0] == pytest.approx(-0.12) and sweep["sweep"][-1] == pytest.approx(0.12)
+    assert sweep["drain_p"][60] == pytest.approx(2e-3)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_sweep(tmp_path / "none.txt")
+
+
+def test_truncated_sweep_fails(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", cubic())
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:20]) + "\n")
+    with pytest.raises(ValueError, match="points"):
+        model.read_sweep(path)
+
+
+def test_sweep_cut_mid_row_fails(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", cubic())
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[:text.rindex(" ")] + "\n")
+    with pytest.raises(ValueError, match="fields"):
+        model.read_sweep(path)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(ValueError, match="not numeric"):
+        model.read_sweep(CASES / "sweep_garbled.txt")
+
+
+def test_sweep_without_drain_column_fails(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", cubic())
+    path.write_text(path.read_text().replace("drain_n", "other", 1))
+    with pytest.raises(ValueError, match="no column"):
+        model.read_sweep(path)
+
+
+def test_sweep_with_a_gap_fails(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", cubic())
+    lines = path.read_text().split("\n")
+    del lines[30]
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="equal steps"):
+        model.read_sweep(path)
+
+
+def test_gate_swing_outside_sweep_fails(tmp_path):
+    with pytest.raises(ValueError, match="leaves the sweep"):
+        stage(tmp_path).response(model.emf_per_tone(0.0))
+
+
+# KNOWN CUBIC
+
+def test_derivatives_of_cubic(tmp_path):
+    gm1, gm2, gm3 = stage(tmp_path).curves[("main", "p")].derivatives()
+    assert gm1 == pytest.approx(GM1, rel=1e-6)
+    assert gm2 == pytest.approx(0, abs=1e-6)
+    assert gm3 == pytest.approx(GM3, rel=1e-4)
+
+
+def test_derivatives_of_n_half_are_its_own(tmp_path):
+    sweep = model.read_sweep(write_sweep(tmp_path / "s.txt", cubic(), cubic(gm1=0.02, gm3=0.3)))
+    _, half_n = model.halves(sweep)
+    gm1, _, gm3 = half_n.derivatives()
+    assert gm1 == pytest.approx(0.02, rel=1e-6) and gm3 == pytest.approx(0.3, rel=1e-4)
+
+
+def test_cubic_iip3_within_a_tenth_of_a_db(tmp_path):
+    response = stage(tmp_path).response(model.emf_per_tone(PIN))
+    assert model.iip3_dbm(PIN, response.ratio_low, response.ratio_high) == pytest.approx(expected_iip3(), abs=0.1)
+    assert model.small_signal_iip3_dbm(GM1, GM3, TRANSFER) == pytest.approx(expected_iip3(), abs=1e-9)
+
+
+def test_twice_the_gm3_is_three_db_lower(tmp_path):
+    response = stage(tmp_path, main=cubic(gm3=2 * GM3)).response(model.emf_per_tone(PIN))
+    iip3 = model.iip3_dbm(PIN, response.ratio_low, response.ratio_high)
+    assert iip3 == pytest.approx(expected_iip3(gm3=2 * GM3), abs=0.1)
+    assert expected_iip3() - iip3 == pytest.approx(10 * math.log10(2), abs=0.1)
+
+
+@pytest.mark.parametrize("gm3, sign", [(GM3, -1), (-GM3, 1)])
+def test_ratio_sign_follows_gm3(tmp_path, gm3, sign):
+    response = stage(tmp_path, main=cubic(gm3=gm3)).response(model.emf_per_tone(PIN))
+    for ratio in (response.ratio_low, response.ratio_high):
+        assert np.sign(ratio.real) == sign
+        assert abs(ratio.imag) < 1e-6 * abs(ratio.real)
+
+
+def test_ratio_ignores_gate_phase(tmp_path):
+    straight = stage(tmp_path).response(model.emf_per_tone(PIN))
+    turned = stage(tmp_path, transfer=TRANSFER * np.exp(0.7j)).response(model.emf_per_tone(PIN))
+    assert turned.ratio_low == pytest.approx(straight.ratio_low, rel=1e-6)
+
+
+def test_auxiliary_pair_cancels_main(tmp_path):
+    """An expansive auxiliary pair with the opposite gm3 leaves no third-order term."""
+    plain = stage(tmp_path).response(model.emf_per_tone(PIN))
+    cancelled = stage(tmp_path, aux=lambda v: 1e-4 * v - GM3 * v ** 3 / 6).response(model.emf_per_tone(PIN))
+    assert abs(cancelled.ratio_low) < 1e-6 * abs(plain.ratio_low)
+
+
+# TWO TERMS
+
+def response(ratio, fundamental=1e-3):
+    return model.Response(fundamental=fundamental, ratio_low=ratio, ratio_high=ratio, im2_p=0, im2_n=0)
+
+
+def backend(ratio, fundamental=1e-3):
+    return model.BackEnd(ratio_low=ratio, ratio_high=ratio, fundamental=fundamental, conversion=100.0)
+
+
+@pytest.mark.parametrize("front, back", [(1e-3, 1e-4), (1e-4, 1e-3), (-1e-3, 1e-4), (1e-4, -1e-3), (1e-3, 1e-3j)])
+def test_terms_add_as_phasors(front, back):
+    total = backend(back).iip3_dbm(PIN, response(front))
+    assert total == pytest.approx(PIN - 10 * math.log10(abs(front + back)), abs=1e-9)
+
+
+def test_swapped_sign_of_a_term_moves_iip3():
+    same = backend(-1e-3).iip3_dbm(PIN, response(-5e-4))
+    swapped = backend(-1e-3).iip3_dbm(PIN, response(5e-4))
+    assert swapped - same == pytest.approx(10 * math.log10(1.5e-3 / 0.5e-3), abs=1e-9)
+
+
+def test_backend_grows_with_square_of_drive():
+    total = backend(1e-3).iip3_dbm(PIN, response(0, fundamental=2e-3))
+    assert total == pytest.approx(PIN - 10 * math.log10(4e-3), abs=1e-9)
+
+
+def test_calibration_takes_out_the_transconductor():
+    measured = {"ratio_low": -4e-3 + 1e-3j, "ratio_high": -3e-3, "fundamental": 0.1}
+    code0 = model.Response(fundamental=1e-3, ratio_low=-4e-4, ratio_high=-4e-4, im2_p=0, im2_n=0)
+    back = model.BackEnd.calibrate(measured, code0)
+    assert back.ratio_low == pytest.approx(-3.6e-3 + 1e-3j)
+    assert back.ratio_high == pytest.approx(-2.6e-3)
+    assert back.conversion == pytest.approx(100.0)
+    assert back.iip3_dbm(PIN, code0) == pytest.approx(PIN - 10 * math.log10(abs(-4e-3 + 1e-3j)), abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_worse_side_sets_iip3(low, high):
+    assert model.iip3_dbm(PIN, low, high) == pytest.approx(PIN - 10 * math.log10(2e-3), abs=1e-9)
+
+
+def test_im3_watts_of_the_worse_side():
+    back = model.BackEnd(ratio_low=1e-3, ratio_high=3e-3, fundamental=1e-3, conversion=100.0)
+    assert back.im3_watts(response(1e-3)) == pytest.approx((4e-3 * 1e-3 * 100.0) ** 2 / 2)
+
+
+# IIP2
+
+@pytest.mark.parametrize("a2_p, a2_n", [(0.05, 0.03), (0.03, 0.05)])
+def test_iip2_from_half_mismatch(tmp_path, a2_p, a2_n):
+    curves, gates = {}, {}
+    sweep = model.read_sweep(write_sweep(tmp_path / "m.txt", lambda v: GM1 * v + a2_p * v ** 2,
+                                         lambda v: GM1 * v + a2_n * v ** 2))
+    curves[("main", "p")], curves[("main", "n")] = model.halves(sweep)
+    zero = model.read_sweep(write_sweep(tmp_path / "a.txt", lambda v: 0 * v))
+    curves[("aux", "p")], curves[("aux", "n")] = model.halves(zero)
+    for device in model.DEVICES:
+        gates[(device, "p")], gates[(device, "n")] = TRANSFER, -TRANSFER
+    emf = model.emf_per_tone(PIN)
+    result = model.Transconductor(curves=curves, transfer=gates).response(emf)
+    gate = TRANSFER * emf
+    assert result.im2_p == pytest.approx(a2_p * gate ** 2, rel=1e-6)
+    assert result.im2_n == pytest.approx(a2_n * gate ** 2, rel=1e-6)
+
+    # Differential feedthrough passes the halves' difference
+    feed = 2.0
+    back = backend(0, fundamental=result.fundamental)
+    expected = PIN + 20 * math.log10(100.0 * 2 * GM1 * gate / (feed * abs(a2_p - a2_n) * gate ** 2))
+    assert model.iip2_dbm(PIN, result, back, feed, -feed) == pytest.approx(expected, abs=0.01)
+
+
+def test_iip2_without_feedthrough_fails():
+    with pytest.raises(ValueError):
+        model.iip2_dbm(PIN, response(1e-3), backend(0), 0, 0)
+
+
+# NOISE ESTIMATE
+
+def test_noise_equal_to_source_is_three_db():
+    source = math.sqrt(4 * model.BOLTZMANN * 290 * 100)
+    held, dsb = model.noise_figure_db((source, source))
+    assert held == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert dsb - held == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=1e-9)
+
+
+@pytest.mark.parametrize("densities", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_noise_averages_the_held_states(densities):
+    source = 4 * model.BOLTZMANN * 290 * 100
+    held, _ = model.noise_figure_db(densities)
+    assert held == pytest.approx(10 * math.log10((10e-18 + source) / source), abs=1e-9)
+
+
+def test_noise_log_read(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Doing analysis\nheld_state_1 = 3.8714e-09\nheld_state_2 = 3.87e-09\n")
+    assert model.read_noise(path) == (3.8714e-09, 3.87e-09)
+
+
+@pytest.mark.parametrize("text", ["held_state_1 = 3e-9\n", "held_state_1 = 3e-9\nheld_state_2 = nine\n",
+                                  "held_state_1 = 3e-9\nheld_state_1 = 3e-9\nheld_state_2 = 3e-9\n"])
+def test_bad_noise_log_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.read_noise(path)
+
+
+def test_negative_noise_fails():
+    with pytest.raises(ValueError):
+        model.noise_figure_db((3e-9, -1e-9))
+
+
+# TONE PHASES
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_im3_ratio_takes_out_tone_phases(sign):
+    low, high = 0.3 * np.exp(0.4j), 0.3 * np.exp(-1.1j)
+    product = sign * 1e-4 * np.exp(1j * (2 * 0.4 + 1.1))
+    ratio_low, _ = tones.im3_ratios(low, high, product, 1e-4)
+    assert ratio_low == pytest.approx(sign * 1e-4 / 0.3, rel=1e-9)

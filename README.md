@@ -39,30 +39,44 @@ bcs passives). The crossings add ss_hot (ss, 1.08 V, 85 C, bcs), ff_hot_low (ff,
 | IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +3.25 dBm | tt | extracted core | met |
 | IIP3 after trim, extracted core | at least -1 dBm | +3.56 dBm | tt | extracted core | met |
 | IIP3 gain over the auxiliary pair disabled | at least 3 dB | -0.14 dB | tt | extracted core | missed, out of reach |
+| The same, transconductor alone | none | +9.85 dB (model), +10.2 dB (transistors) | tt | model, extracted mixer_gm | printed |
 | Input 1 dB compression | at least -10 dBm | -7.06 dBm | ss_cold | extracted core | met |
+| Code loss, every corner | at most 1 dB | 0.00 dB | every corner | model | met |
+| Code loss, 10 mismatch samples | at most 1 dB | 0.00 dB | every sample | model | met |
 | Code loss on transistors | at most 1 dB | 0.14 dB | tt | extracted core | met |
-| Code loss and model error (model) | at most 1 and 2 dB | not measured |  | model | pending |
+| Model against transistors at the procedure's code | at most 2 dB | 0.42 dB | tt | model, extracted core | met |
+| Model's transconductor, best code over code 0 | at least 6 dB | 9.85 dB | tt | model | met |
+| Model's transconductor against mixer_gm, drains held | at most 1 dB | 0.32 dB | tt | model, extracted mixer_gm | met |
 | Supply power, LO running | at most 12 mW | 11.39 mW | tt | extracted core | met |
 | Least Vds - Vdsat of Gm and quad, at rest | at least 0 mV | +48.2 mV | ss_cold | extracted core | met |
-| Main devices and switches at rest, every corner and crossing | at least 0 mV | +2.98 mV | ss_hot | schematic | met |
-| IIP2 of the extracted core, no mismatch | at least 45 dBm | +72.1 dBm | tt | extracted core | met |
+| Main devices at rest, every corner and crossing | at least 0 mV | +2.98 mV | ss_hot | schematic | met |
+| Quad switches at rest, every corner and crossing | at least 0 mV | +99.7 mV | ff_hot_low | schematic | met |
 | LO at the quad gates | at least 0.3 V | 0.348 V | ff_hot_low | schematic | met |
-| Peak Vgs, Vgd, Vgb of every lv MOS | at most 1.65 V | 1.45 V | ff_cold | schematic | met |
 | Follower sink margin | at least 0 mV | +75.9 mV | ss_hot | schematic | met |
+| Peak Vgs, Vgd, Vgb of every lv MOS | at most 1.65 V | 1.45 V | ff_cold | schematic | met |
+| IIP2 of the extracted core, no mismatch | at least 45 dBm | +72.1 dBm | tt | extracted core | met |
+| IIP2 under mismatch, 10 samples (stretch) | at least 35 dBm | +57.0 dBm | tt | model | met |
+| IIP2 under mismatch on transistors | none | +36.1 dBm | tt | schematic (`make iip2-mismatch`) | printed |
+| DSB noise figure, estimate (stretch) | at most 12 dB | 12.27 dB | ff_hot | model on the extracted core's .noise | missed |
 | Trim DAC monotonic, 10 mismatch samples | monotonic | every sample | tt | extracted core | met |
-| DSB noise figure, estimate (stretch) | at most 12 dB | 12.27 dB | ff_hot | extracted core | missed |
+| mixer_gm transconductance, drains held | at least 10.4 mS | 11.72 mS | ff_hot | extracted mixer_gm | met |
+| mixer_quad current gain | at least 0.56 | 0.626 | ff_hot | extracted mixer_quad | met |
+| mixer_load IF pole | at least 0.6 GHz | 0.712 GHz | ss_cold | extracted mixer_load | met |
+| mixer_trim_dac monotonic | monotonic | every corner | every corner | extracted mixer_trim_dac | met |
 
 The noise figure is an estimate from `.noise` with the switches held in each state, because
 ngspice has no periodic noise analysis. The cancellation row is out of reach in this
 topology: the back end's IM3 at the switches' common source sets IIP3, and three recorded
-attempts are in doc/cancellation/. The rows on the error and noise model are not measured yet.
-Every open item stands in `signoff/pending` with its figure and reason.
+attempts are in doc/cancellation/. The model's IIP2 reads 6 to 31 dB above the transistors in
+9 of 10 samples on the schematic, so the stretch row iip2_model is optimistic. Every open item
+stands in `signoff/pending` with its figure and reason.
 
-The design notes in doc/ give the design review table ("Design review"), the corner and
-crossing figures with mismatch ("Corners, crossings and mismatch"), the drawn core ("Drawn
-core", with the picture core_layout.png), the back end's IM3 ("Cancellation and the back
-end's IM3"), the causes and fixes of design failures ("Design failures") and the CPU time of
-each bench ("Simulation time").
+The datasheet in doc/ ("Datasheet") holds the same figures with the run behind each, and its
+plots. The design notes give the error and noise model ("Error and noise model"), the design
+review table ("Design review"), the corner and crossing figures with mismatch ("Corners,
+crossings and mismatch"), the drawn core ("Drawn core", with the picture core_layout.png),
+the back end's IM3 ("Cancellation and the back end's IM3"), the causes and fixes of design
+failures ("Design failures") and the CPU time of each bench ("Simulation time").
 
 ## Ports
 
@@ -91,16 +105,29 @@ Run the whole check (unit tests, the own layout rule check, the Gm drain wiring,
 
     make check
 
-Both install numpy, scipy, pytest and klayout with pip first (`make deps`).
+Both install numpy, scipy, pytest, klayout and matplotlib with pip first (`make deps`).
 
 Design runs that are not part of CI:
 
 | Command | What it does |
 |---|---|
 | `make crossings` | leaf benches, headroom and two-tone bench at the six corners and crossings, on the schematic |
-| `make iip2-mismatch` | two-tone IIP2 over 10 fixed-seed mismatch samples at tt, on the schematic |
+| `make iip2-mismatch` | two-tone IIP2 and the model's IIP2 over the same 10 fixed-seed mismatch samples at tt, on the schematic |
+| `make pinsweep` | fundamental and IM3 against input power at tt, extracted core |
 | `make plot` | redraws doc/core_layout.png from the built GDS |
+| `make plots` | redraws the datasheet's plots from the runs in build/ (a `make check` and `make pinsweep` first) |
 | `signoff sim signoff/mixer.toml diagnose --corner tt` | the transconductor alone and the mixer with its IF nodes held |
+
+## Planted faults
+
+Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and each
+must make its row fail there.
+
+| Fault | Configuration | Slip | Row that fails |
+|---|---|---|---|
+| aux_bias_from_main | mixer | the auxiliary gate resistors tied to VB_MAIN instead of IAUX, in the schematic and the layout of mixer_gm | gm_cancellation (model), 0.00 dB against 6 dB |
+| if_follower_same_side | mixer | the IF_N follower's coupling capacitor on IFL_P | function_tt |
+| dac_unit_left_out | mixer_trim_dac | one DAC unit drawn as a dummy | LVS |
 
 ## Layout of the tree
 
@@ -109,8 +136,8 @@ Design runs that are not part of CI:
 | xschem/ | leaf schematics and symbols, and the netlisting script |
 | spice/ | mixer.spice, the hand-written top level |
 | benches/ | ngspice decks and the drivers of the command benches |
-| ossicle/ | tone measurement, trim procedure, simulation helpers |
+| ossicle/ | tone measurement, trim procedure, error and noise model, the model's block simulations, simulation helpers |
 | layout/ | Magic scripts of the drawn cells, their build script, the own rule check, the wiring figure and the picture |
 | signoff/ | the configurations, the locked corners and rows, and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | design review table, design notes, cancellation records, layout picture |
+| doc/ | datasheet and its plot script, design review table, design notes, cancellation records, plots |
