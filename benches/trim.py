@@ -38,14 +38,19 @@ def main():
         modelled = pool.submit(characterize.mixer_model, corner, paths["SIGNOFF_NETLIST"], work / "model", PIN)
         runs = pool.map(lambda code: sim.twotone_figures(tester, paths["SIGNOFF_NETLIST"], code, PIN, work / f"tester{code}"),
                         TRIAL_CODES)
-        for code, figures in zip(TRIAL_CODES, runs):
+        measured = dict(zip(TRIAL_CODES, runs))
+        for code, figures in measured.items():
             readings.append(figures["im3_watts"])
             print(f"tester_iip3_code{code}_dbm = {figures['iip3_dbm']:.3f}")
         code = trim.best_code(TRIAL_CODES, readings)
         print(f"code = {code}")
 
         # CODE HELD AT THE CORNER
-        figures = sim.twotone_figures(corner, paths["SIGNOFF_NETLIST"], code, PIN, work / "held")
+        # Where the corner is the tester condition, the tester's own run at that code serves.
+        if corner == tester and code in measured:
+            figures = measured[code]
+        else:
+            figures = sim.twotone_figures(corner, paths["SIGNOFF_NETLIST"], code, PIN, work / "held")
         _, responses, backend, _ = modelled.result()
     predicted = backend.iip3_dbm(PIN, responses[code])
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")

@@ -289,10 +289,8 @@ Plots
 -----
 
 ``make plots`` draws the first three plots with doc/plots.py from the logs of a run in build/,
-and each plot names its run in its caption. The ones here come from the clean run of the rows in
-``signoff run signoff/mixer.toml --only faults``, from ``signoff run signoff/crossings.toml``
-and from ``make pinsweep``, all of 25 December 2026. The figures of the table above are the
-same in both runs.
+and each plot names its run in its caption. The ones here come from the CI run of the table
+above and from ``make pinsweep``, both of 25 December 2026.
 
 .. image:: iip3_code.png
 

@@ -92,7 +92,9 @@ path as IF volts per ampere of each drain (:math:`T_p`, :math:`T_n`). Then
    \frac{G\,|F_1|}{|T_p\, I_{2,p} + T_n\, I_{2,n}|}
 
 where *G* is the conversion from the code-0 run. The test frequencies are chosen so that no
-product below fourth order of the two test currents lands on either of them. IM2 made inside
+product below fourth order of the two test currents lands on either of them. The two paths are
+therefore taken at 100 and 150 MHz and not at 50 MHz, and the IF pole (0.71 GHz or more) moves
+their phase by a few degrees and their size by about 0.2 dB between those frequencies. IM2 made inside
 the quad from the RF itself (the RF at the switches' common source moving the commutation
 instants of offset switches) is not in the model. The bench prints IIP2 only on mismatch
 samples. The layout's own balance is judged by layout_iip2 on transistors.

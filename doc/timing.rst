@@ -43,7 +43,8 @@ core cells extracted. Five benches ran at once, so the wall times are longer tha
 
 The benches of the error and noise model were added later and were not timed this way. Each
 model condition adds one two-tone run at code 0 (about 93 s) to its DC sweeps, AC points and
-operating point (about 20 s of wall time together), so trim now runs five two-tone runs, the
+operating point (about 20 s of wall time together), so trim now runs five two-tone runs (four
+where the corner is the tester condition, whose own run at the chosen code serves), the
 model bench one at tt and two at ss_cold and ff_hot, with a feedthrough transient beside it on
 each mismatch sample, and gm_alone two drains-held transients of mixer_gm.
 
@@ -54,8 +55,12 @@ capacitance, so we have not done it.
 CI wall time
 ------------
 
-``.ci/run`` on a clean clone, with an empty HOME, took 1,093 s of wall time on 25 December
-2026 before the model's benches were added, with 991 s for the rows of the mixer's
-configuration. With them, the rows of the mixer's configuration took 1,387 s of wall time in
-the clean run of ``signoff run signoff/mixer.toml --only faults`` (25 December 2026), which
-runs them four benches at a time before the planted faults, and the faults 61 s more.
+``.ci/run`` on a clean clone, with an empty HOME, took 1,761 s of wall time on 25 December
+2026, with the model's benches in. The unit tests took 22 s, and the mixer's configuration
+1,643 s for its rows and 83 s for its two planted faults, while the crossings and the four
+drawn cells' configurations ran beside it. That is 39 s inside the 30 minutes CI is allowed.
+Before the model's benches were added the same check took 1,093 s. The trim bench is the
+largest cost (eight runs of the command). After that run, trim stopped repeating the tester's
+run at the chosen code where the corner is the tester condition, which saves one two-tone run
+in six of the eight. The feedthrough transient cannot take a coarser time step: 5 ps instead of 2 ps moved its
+result by up to 25 % on tt sample 5.

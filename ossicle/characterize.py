@@ -1,4 +1,3 @@
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -97,13 +96,6 @@ GATES = {("main", "p"): "gp", ("main", "n"): "gn", ("aux", "p"): "ap", ("aux", "
 
 # CONDITIONS
 
-def supply(header_text):
-    match = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
-    if not match:
-        raise sim.SimulationError("the header has no .param vdd line")
-    return float(match[1])
-
-
 def trims(code, vdd):
     """alter lines that set the DAC's pins to code."""
     return [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
@@ -117,7 +109,7 @@ def rest_levels(header_text, netlist, folder):
     return {name: sim.measured(log, f"v(xdut.{name})") for name in ("gm_p", "gm_n", "ifl_p")}
 
 
-def _cells(header_text, levels):
+def _cells(levels):
     return GM_CELLS.format(level_p=levels["gm_p"], level_n=levels["gm_n"])
 
 
@@ -125,7 +117,7 @@ def _cells(header_text, levels):
 
 def sweeps(header_text, netlist, levels, rests, folder, codes=CODES):
     """Main and auxiliary sweeps at each code about the gates' rest levels, as {code: {device: sweep}}."""
-    vdd = supply(header_text)
+    vdd = sim.supply(header_text)
     low, high, step = SWEEP
     steps = []
     for code in codes:
@@ -136,7 +128,7 @@ def sweeps(header_text, netlist, levels, rests, folder, codes=CODES):
                       "let drain_p = -vholdp#branch",
                       "let drain_n = -vholdn#branch",
                       f"wrdata {device}{code}.txt drain_p drain_n"]
-    deck = SWEEP_DECK.format(header=header_text, netlist=netlist, cells=_cells(header_text, levels),
+    deck = SWEEP_DECK.format(header=header_text, netlist=netlist, cells=_cells(levels),
                              steps="\n".join(steps))
     sim.run(deck, folder, "sweep")
     return {code: {device: model.read_sweep(Path(folder) / f"{device}{code}.txt") for device in model.DEVICES}
@@ -148,7 +140,7 @@ def transfers(header_text, netlist, levels, folder, codes=CODES):
 
     Returns ({code: {net: volts}}, {code: {(device, side): complex}}).
     """
-    vdd = supply(header_text)
+    vdd = sim.supply(header_text)
     steps = []
     for code in codes:
         steps += trims(code, vdd)
@@ -160,7 +152,7 @@ def transfers(header_text, netlist, levels, folder, codes=CODES):
             name = f"{key[0]}_{key[1]}_{code}"
             steps += [f"let {name}_re = real(v(xgm.{net}))", f"let {name}_im = imag(v(xgm.{net}))",
                       f"print {name}_re {name}_im"]
-    deck = TRANSFER_DECK.format(header=header_text, netlist=netlist, cells=_cells(header_text, levels),
+    deck = TRANSFER_DECK.format(header=header_text, netlist=netlist, cells=_cells(levels),
                                 steps="\n".join(steps))
     log = sim.run(deck, folder, "transfer")
     rests, result = {}, {}
@@ -192,7 +184,7 @@ def transconductors(header_text, netlist, levels, folder, codes=CODES):
 def gm_alone(header_text, netlist, levels, code, pin, folder):
     """Two-tone run of the transconductor alone, read as the holding sources' current."""
     deck = GM_ALONE_DECK.format(header=header_text, netlist=netlist, emf=model.emf_per_tone(pin),
-                                cells=_cells(header_text, levels), trims="\n".join(trims(code, supply(header_text))))
+                                cells=_cells(levels), trims="\n".join(trims(code, sim.supply(header_text))))
     sim.run(deck, folder, "gm")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
     return tones.twotone(wave["time"], wave["held"], wave["rfd"], pin, START, WINDOW, lo=0.0)

@@ -47,10 +47,11 @@ def header(path, vdd=None, temp=None):
     return text
 
 
-def corner_supply(path):
-    match = re.search(r"(?m)^\.param vdd=(\S+)", Path(path).read_text())
+def supply(header_text):
+    """The supply of a model header's text."""
+    match = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
     if not match:
-        raise SimulationError(f"{path}: no .param vdd line")
+        raise SimulationError("the header has no .param vdd line")
     return float(match[1])
 
 

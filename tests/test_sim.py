@@ -25,3 +25,13 @@ def test_header_without_temperature_fails(tmp_path):
     path.write_text(SS_COLD.read_text().replace(".temp -40\n", ""))
     with pytest.raises(sim.SimulationError):
         sim.header(path, temp=85)
+
+
+def test_supply_of_header():
+    assert sim.supply(SS_COLD.read_text()) == 1.08
+    assert sim.supply(sim.header(SS_COLD, vdd=1.2)) == 1.2
+
+
+def test_header_without_supply_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.supply(".temp 27\n")
