@@ -51,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as error:
-        print(f"diagnose bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench(main, "diagnose")

@@ -38,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as error:
-        print(f"pinsweep bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench(main, "pinsweep")

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from ossicle import tones
@@ -133,3 +134,14 @@ def mos_devices(netlist, cell):
     if not found:
         raise SimulationError(f"{netlist}: no MOS device in {cell}")
     return found
+
+
+# COMMAND BENCHES
+
+def bench(main, name):
+    """Run a command bench's main; a simulation or data error ends it with exit 1 and no figure."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

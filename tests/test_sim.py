@@ -35,3 +35,20 @@ def test_supply_of_header():
 def test_header_without_supply_fails():
     with pytest.raises(sim.SimulationError):
         sim.supply(".temp 27\n")
+
+
+# COMMAND BENCH ENTRY
+
+def test_bench_passes_through_a_good_run(capsys):
+    sim.bench(lambda: print("figure = 1"), "demo")
+    assert capsys.readouterr().out == "figure = 1\n"
+
+
+@pytest.mark.parametrize("error", [sim.SimulationError("ngspice failed"), ValueError("garbled"), OSError("missing")])
+def test_bench_failure_exits_non_zero(capsys, error):
+    def main():
+        raise error
+    with pytest.raises(SystemExit) as stop:
+        sim.bench(main, "demo")
+    assert stop.value.code == 1
+    assert "demo bench failed" in capsys.readouterr().err
