@@ -40,7 +40,7 @@ def main():
 
     # ONE-TONE SELF-TEST OF THE DFT BINS
     folder = paths["SIGNOFF_DIR"] / "selftest"
-    sim.run(sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], 8, PIN, tones=1), folder, "twotone")
+    sim.run(sim.running_deck(header_text, paths["SIGNOFF_NETLIST"], 8, PIN, folder, tones=1), folder, "twotone")
     wave = tones.read_waveform(folder / "wave.txt")
     for name, level in tones.selftest(wave["time"], wave["ifd"], 5e-9, 20e-9).items():
         print(f"selftest_{name} = {level:.2f}")

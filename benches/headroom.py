@@ -8,8 +8,16 @@ from ossicle import sim  # noqa: E402
 CELLS = {"mixer_gm": "xgm", "mixer_quad": "xquad"}
 MAIN_GATES = {"gp", "gn"}
 SWITCH_GATES = {"qp", "qn"}
+CODE = 8
+SMALL_PIN = -20.0
 LARGE_PIN = -10.0
 SHARE_LOW = 0.1
+SHARE_ON = 0.5
+START = 5e-9
+IDLE = 10e-9  # LO alone: 11 LO periods after settling
+TWOTONE = 20e-9  # one whole envelope period of the two tones
+ONE_TONE = 4e-9
+OFF_MASK = 10.0  # V added to a switch's margin while it carries half its pair's current or less
 
 
 def devices(netlist, cells=CELLS):
@@ -32,6 +40,76 @@ def pair_fingers(found, source, drain):
             if nets[1] in SWITCH_GATES and {nets[0], nets[2]} == {source, drain}]
 
 
+def switch_pairs(found):
+    """Each switch finger with the fingers of its own side and of the other side of its pair."""
+    sides = {}
+    for source in ("gm_p", "gm_n"):
+        to_p, to_n = pair_fingers(found, source, "ifl_p"), pair_fingers(found, source, "ifl_n")
+        if not to_p or not to_n:
+            raise sim.SimulationError(f"no switch pair found on {source.upper()}")
+        for path in to_p:
+            sides[path] = (to_p, to_n)
+        for path in to_n:
+            sides[path] = (to_n, to_p)
+    return sides
+
+
+def margin_lines(gm_devices, switches, sides, start, stop):
+    """Control lines for the least Vds - Vdsat of every Gm device, and of each switch while it carries
+    more than half of its pair's current."""
+    paths = [path for _, path, _ in gm_devices + switches]
+    lines = ["save " + " ".join(f"{path}[vsat]" for path in paths) + " "
+             + " ".join(f"{path}[ids]" for _, path, _ in switches), "run"]
+    for index, (_, path, _) in enumerate(gm_devices):
+        lines.append(f"meas tran gmlow{index} min {path}[vsat] from={start:g} to={stop:g}")
+    for index, (_, path, _) in enumerate(switches):
+        own, other = sides[path]
+        own_sum = " + ".join(f"abs({finger}[ids])" for finger in own)
+        other_sum = " + ".join(f"abs({finger}[ids])" for finger in other)
+        lines += [f"let share{index} = ({own_sum})/({own_sum} + {other_sum})",
+                  f"let masked{index} = {path}[vsat] + {OFF_MASK}*(share{index} le {SHARE_ON})",
+                  f"meas tran swlow{index} min masked{index} from={start:g} to={stop:g}"]
+    return lines
+
+
+def window_lines(found, start, stop):
+    """Share of the time in which both switches of the GM_P pair carry more than 10 % of its current."""
+    side_p = " + ".join(f"abs({path}[ids])" for path in pair_fingers(found, "gm_p", "ifl_p"))
+    side_n = " + ".join(f"abs({path}[ids])" for path in pair_fingers(found, "gm_p", "ifl_n"))
+    return [f"let share_gm_p = ({side_p})/({side_p} + {side_n})",
+            f"let both = (share_gm_p gt {SHARE_LOW}) and (share_gm_p lt {1 - SHARE_LOW})",
+            f"meas tran window_share avg both from={start:g} to={stop:g}"]
+
+
+def worst(log, labels, prefix):
+    lows = {label: sim.measured(log, f"{prefix}{index}") for index, label in enumerate(labels)}
+    label = min(lows, key=lows.get)
+    if lows[label] >= OFF_MASK / 2:
+        raise sim.SimulationError("no switch carried more than half of its pair's current in the window")
+    return label, lows[label]
+
+
+def dynamic_margin(header_text, netlist, found, pin, tones, window, folder):
+    """Least margin of the Gm devices and of the conducting switches over one settled window."""
+    gm_devices = [item for item in found if item[0].startswith("xgm.")]
+    switches = [item for item in found if item[2][1] in SWITCH_GATES]
+    stop = START + window
+    deck = sim.running_deck(header_text, netlist, CODE, pin, folder, tones=tones, stop=f"{stop * 1e9:g}n", power=False)
+    lines = margin_lines(gm_devices, switches, switch_pairs(found), START, stop)
+    lines += ["let ifl = v(xdut.ifl_p)-v(xdut.ifl_n)",
+              f"meas tran ifl_peak max ifl from={START:g} to={stop:g}",
+              f"meas tran ifl_trough min ifl from={START:g} to={stop:g}",
+              "let gate_offset = v(xdut.xquad.qp) - v(xdut.vb_quad)",
+              *window_lines(found, START, stop),
+              f"meas tran gate_offset_mean avg gate_offset from={START:g} to={stop:g}"]
+    lines[0] += " v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xquad.qp) v(xdut.vb_quad)"
+    log = sim.run(sim.with_control(deck, lines), folder, "tran")
+    gm = worst(log, [label for label, _, _ in gm_devices], "gmlow")
+    quad = worst(log, [label for label, _, _ in switches], "swlow")
+    swing = (sim.measured(log, "ifl_peak") - sim.measured(log, "ifl_trough")) / 4
+    return gm, quad, swing, sim.measured(log, "gate_offset_mean"), sim.measured(log, "window_share")
+
+
 def main():
     paths = sim.environment()
     header_text = sim.header(paths["SIGNOFF_HEADER"])
@@ -44,48 +122,34 @@ def main():
         raise sim.SimulationError("no main device or switch found by its gate net")
 
     # AT REST, LO AT ITS MEAN
-    deck = sim.twotone_deck(header_text, netlist, 8, -200.0, tones=1, stop="9n", power=False)
+    deck = sim.twotone_deck(header_text, netlist, CODE, -200.0, tones=1, stop="9n", power=False)
     lines = ["op", *(f"print {path}[vsat]" for _, path, _ in found), *(f"print {path}[ids]" for path in main_p)]
     log = sim.run(sim.with_control(deck, lines), paths["SIGNOFF_DIR"] / "rest", "op")
     margins = {label: sim.measured(log, f"{path}[vsat]") for label, path, _ in found}
-    worst = min(margins, key=margins.get)
     main_current = sum(abs(sim.measured(log, f"{path}[ids]")) for path in main_p)
     print(f"main_current_ma = {1000 * main_current:.3f}")
-    print(f"sat_margin_mv = {1000 * margins[worst]:.2f}")
-    print(f"sat_worst_device_{worst.replace('.', '_')} = {1000 * margins[worst]:.2f}")
     print(f"sat_main_mv = {1000 * min(margins[label] for label, _, _ in main_devices):.2f}")
     print(f"sat_quad_mv = {1000 * min(margins[label] for label, _, _ in switches):.2f}")
 
-    # COMMUTATION WINDOW, LO RUNNING, RF AT REST
-    # Share of the LO period in which both switches of the GM_P pair carry more than 10 % of its current
-    to_p = pair_fingers(found, "gm_p", "ifl_p")
-    to_n = pair_fingers(found, "gm_p", "ifl_n")
-    if not to_p or not to_n:
-        raise sim.SimulationError("no switch pair found on GM_P")
-    lines = ["save " + " ".join(f"{path}[ids]" for path in to_p + to_n), "run",
-             "let side_p = " + " + ".join(f"abs({path}[ids])" for path in to_p),
-             "let side_n = " + " + ".join(f"abs({path}[ids])" for path in to_n),
-             "let share = side_p/(side_p + side_n)",
-             f"let both = (share gt {SHARE_LOW}) and (share lt {1 - SHARE_LOW})",
-             "meas tran window_share avg both from=4n to=8n"]
-    log = sim.run(sim.with_control(deck, lines), paths["SIGNOFF_DIR"] / "window", "tran")
-    print(f"commutation_pct = {100 * sim.measured(log, 'window_share'):.2f}")
+    # LO RUNNING, RF AT REST
+    (gm_label, gm_low), (quad_label, quad_low), _, offset, window = dynamic_margin(
+        header_text, netlist, found, -200.0, 1, IDLE, paths["SIGNOFF_DIR"] / "idle")
+    label, low = (gm_label, gm_low) if gm_low <= quad_low else (quad_label, quad_low)
+    print(f"sat_margin_mv = {1000 * low:.2f}")
+    print(f"sat_worst_device_{label.replace('.', '_')} = {1000 * low:.2f}")
+    print(f"sat_gm_running_mv = {1000 * gm_low:.2f}")
+    print(f"sat_quad_running_mv = {1000 * quad_low:.2f}")
+    print(f"quad_gate_offset_mv = {1000 * offset:.2f}")
+    print(f"commutation_pct = {100 * window:.2f}")
 
-    # LO RUNNING, ONE TONE AT -10 DBM
-    # Only the transconductor is judged here, because a switch that is fully on is meant to be in triode.
-    gm_devices = [item for item in found if item[0].startswith("xgm.")]
-    deck = sim.twotone_deck(header_text, netlist, 8, LARGE_PIN, tones=1, stop="9n", power=False)
-    lines = ["save " + " ".join(f"{path}[vsat]" for _, path, _ in gm_devices) + " v(xdut.ifl_p) v(xdut.ifl_n)", "run"]
-    lines += [f"meas tran low{index} min {path}[vsat] from=5n to=9n" for index, (_, path, _) in enumerate(gm_devices)]
-    lines += ["let ifl = v(xdut.ifl_p)-v(xdut.ifl_n)", "meas tran ifl_peak max ifl from=5n to=9n",
-              "meas tran ifl_trough min ifl from=5n to=9n"]
-    log = sim.run(sim.with_control(deck, lines), paths["SIGNOFF_DIR"] / "large", "tran")
-    lows = {label: sim.measured(log, f"low{index}") for index, (label, _, _) in enumerate(gm_devices)}
-    worst = min(lows, key=lows.get)
-    print(f"dynamic_margin_mv = {1000 * lows[worst]:.2f}")
-    print(f"dynamic_worst_device_{worst.replace('.', '_')} = {1000 * lows[worst]:.2f}")
-    swing = (sim.measured(log, "ifl_peak") - sim.measured(log, "ifl_trough")) / 4
-    print(f"if_swing_per_side_v = {swing:.4f}")
+    # TROUGHS UNDER SIGNAL, PRINTED
+    for name, pin, tones, window in (("twotone", SMALL_PIN, 2, TWOTONE), ("large", LARGE_PIN, 1, ONE_TONE)):
+        (gm_label, gm_low), (_, quad_low), swing, _, _ = dynamic_margin(
+            header_text, netlist, found, pin, tones, window, paths["SIGNOFF_DIR"] / name)
+        print(f"{name}_gm_margin_mv = {1000 * gm_low:.2f}")
+        print(f"{name}_worst_device_{gm_label.replace('.', '_')} = {1000 * gm_low:.2f}")
+        print(f"{name}_quad_margin_mv = {1000 * quad_low:.2f}")
+        print(f"{name}_if_swing_per_side_v = {swing:.4f}")
 
 
 if __name__ == "__main__":

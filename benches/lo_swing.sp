@@ -23,7 +23,7 @@ rrfn RF_N 0 50
 xquad 0 LOB_P LOB_N GM_P GM_N IFL_P IFL_N VB_QUAD mixer_quad
 xload VDD 0 IFL_P IFL_N mixer_load
 
-.tran 2p 8n 0 2p
+.tran 2p 8.1n 0 2p
 
 .control
 save v(xquad.qp) v(xquad.qn) v(LOB_P) v(xlo.lgp) vlosupply#branch

@@ -1,6 +1,6 @@
 * IF load leaf bench, DC resistance and IF pole per side
 
-.param iload=1.26m
+.param iload=0.7m
 
 vdd VDD 0 {vdd}
 
@@ -12,8 +12,8 @@ xload VDD 0 IFL_P IFL_N mixer_load
 
 .control
 op
-let load_r_p_ohm = (v(vdd) - v(ifl_p))/1.26e-3
-let load_r_n_ohm = (v(vdd) - v(ifl_n))/1.26e-3
+let load_r_p_ohm = (v(vdd) - v(ifl_p))/0.7e-3
+let load_r_n_ohm = (v(vdd) - v(ifl_n))/0.7e-3
 print load_r_p_ohm load_r_n_ohm
 
 ac dec 100 10meg 100g

@@ -27,7 +27,7 @@ def main():
 
     # TWO-TONE TRANSIENT WITH EVERY TERMINAL VOLTAGE SAVED
     # Vgd = Vgs - Vds and Vgb = Vgs + Vsb; magnitudes, so PMOS signs need no care.
-    deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN, power=False)
+    deck = sim.running_deck(header_text, paths["SIGNOFF_NETLIST"], CODE, PIN, paths["SIGNOFF_DIR"] / "stress", power=False)
     lines = ["save " + " ".join(f"@{path}[{quantity}]" for _, path in found for quantity in ("vgs", "vds", "vsb")), "run"]
     for index, (_, path) in enumerate(found):
         lines += [f"let gs{index} = abs(@{path}[vgs])",

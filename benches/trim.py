@@ -18,7 +18,7 @@ P1DB_RUNS = 6
 
 def one_tone_gain(header_text, paths, code, pin, folder):
     """Gain from a 4 ns window after 5 ns of settling."""
-    deck = sim.twotone_deck(header_text, paths["SIGNOFF_NETLIST"], code, pin, tones=1, stop="9n", power=False)
+    deck = sim.running_deck(header_text, paths["SIGNOFF_NETLIST"], code, pin, folder, tones=1, stop="9n", power=False)
     sim.run(deck, folder, "p1db")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
     rf = tones.phasor(wave["time"], wave["rfd"], 2.50e9, 5e-9, 4e-9)

@@ -8,10 +8,11 @@ device CLN cap_cmim $cap_x 0 {} w 18 l 18
 # Six 2 um stripes in one guard ring: dummy, P, N, N, P, dummy. Each side is two
 # stripes in parallel, so the pair shares one centroid.
 set res_y 17.5
-device RL rppd 0 $res_y {} w 2 l 5.5 nx 6 bar 0 guard 1
+set res_length 5.0
+device RL rppd 0 $res_y {} w 2 l $res_length nx 6 bar 0 guard 1
 set pitch 2.48
-set head_top [expr {$res_y + 2.805}]
-set head_bottom [expr {$res_y - 3.175}]
+set head_top [expr {$res_y + $res_length / 2.0 + 0.055}]
+set head_bottom [expr {$res_y - $res_length / 2.0 - 0.425}]
 proc stripe {index} {
     global pitch
     return [expr {($index - 2.5) * $pitch}]

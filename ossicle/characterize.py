@@ -192,7 +192,7 @@ def gm_alone(header_text, netlist, levels, code, pin, folder):
 
 def feedthrough(header_text, netlist, code, folder):
     """IF volts per ampere of low-frequency current sunk at GM_P and at GM_N, LO running, RF quiet."""
-    deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, power=False)
+    deck = sim.running_deck(header_text, netlist, code, -200.0, folder, tones=1, power=False)
     sources = [f"iinjp xdut.gm_p 0 sin(0 {FEED_AMPS:g} {FEED_HZ[0]:g})",
                f"iinjn xdut.gm_n 0 sin(0 {FEED_AMPS:g} {FEED_HZ[1]:g})"]
     if deck.count("\n.tran ") != 1:

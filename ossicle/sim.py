@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from ossicle import tones
@@ -58,8 +59,11 @@ def supply(header_text):
 
 # DECKS
 
-def twotone_deck(header_text, netlist, code, pin=-20.0, tones=2, stop="25n", power=True, top=TOP):
-    """The two-tone testbench with its defaults replaced, around the given cells."""
+def twotone_deck(header_text, netlist, code, pin=-20.0, tones=2, stop="25n", power=True, top=TOP, start=""):
+    """The two-tone testbench with its defaults replaced, around the given cells.
+
+    start is an .ic line from settled(), or empty for a run from the operating point.
+    """
     lines = TWOTONE.read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -70,7 +74,7 @@ def twotone_deck(header_text, netlist, code, pin=-20.0, tones=2, stop="25n", pow
         elif line.startswith("vrf2p") or line.startswith("vrf2n"):
             body.append(line if tones == 2 else re.sub(r"sin\(0 \{-?emf\}", "sin(0 0", line))
         elif line.startswith(".tran"):
-            body.append(f".tran 2p {stop} 0 2p")
+            body += [start, f".tran 2p {stop} 0 2p"] if start else [f".tran 2p {stop} 0 2p"]
         elif line.startswith("meas tran power_mw") and not power:
             continue
         else:
@@ -94,9 +98,99 @@ def run(deck, folder, name):
     return log
 
 
+# START-UP STATE
+
+# AC-coupled and RC-filtered gates, each with the net whose level it takes on average once settled
+SETTLED_GATES = (
+    ("xdut.xquad.qp", "xdut.vb_quad"), ("xdut.xquad.qn", "xdut.vb_quad"),
+    ("xdut.xif.fp", "vdd"), ("xdut.xif.fn", "vdd"), ("xdut.xif.sg", "xdut.vb_n"),
+    ("xdut.xgm.gp", "xdut.vb_main"), ("xdut.xgm.gn", "xdut.vb_main"),
+    ("xdut.xgm.ap", "xdut.iaux"), ("xdut.xgm.an", "xdut.iaux"), ("xdut.xgm.bg", "xdut.vb_bleed"),
+    ("xdut.xlo.lgp", "xdut.xlo.lgb"), ("xdut.xlo.lgn", "xdut.xlo.lgb"), ("xdut.xlo.tg", "xdut.vb_n"),
+)
+LO_PERIOD = 1 / 2.25e9
+SETTLE_STOP = "1.8n"
+SETTLE_FROM, SETTLE_TO = LO_PERIOD, 4 * LO_PERIOD
+SETTLE_TOLERANCE = 1e-3  # V of mean offset left on any gate
+SETTLE_RUNS = 4
+SLOPE_RANGE = (0.2, 5.0)
+
+_settled = {}
+_settled_lock = threading.Lock()
+
+
+def next_start(start, offset, previous=None):
+    """The next initial level of one gate, from its mean offset over the short run.
+
+    previous is the (start, offset) of the run before, which gives the secant slope;
+    the first step assumes that the mean moves one to one with the initial level.
+    """
+    slope = 1.0
+    if previous is not None and start != previous[0]:
+        slope = (offset - previous[1]) / (start - previous[0])
+        slope = min(max(slope, SLOPE_RANGE[0]), SLOPE_RANGE[1])
+    return start - offset / slope
+
+
+def ic_line(starts):
+    return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in starts.items())
+
+
+def settled(header_text, netlist, code, folder, top=TOP):
+    """An .ic line that starts every AC-coupled and filtered gate at its mean with the LO running.
+
+    When the LO starts, the mean of each such gate moves (by up to 90 mV on the quad gates at
+    ss_cold) and then returns to its bias net over 0.2 to 1 us, far longer than a run. Short LO-only
+    runs, with RF at rest, find the start that leaves no mean offset; the result depends only on the
+    condition and the code, so it is reused for every run of this process with the same ones.
+    """
+    key = (header_text, str(netlist), int(code), str(top))
+    with _settled_lock:
+        if key in _settled:
+            return _settled[key]
+    folder = Path(folder)
+    base = twotone_deck(header_text, netlist, code, -200.0, tones=1, stop=SETTLE_STOP, power=False, top=top)
+
+    # OPERATING POINT
+    # The bias nets are held at their own levels too, because a weakly driven one (IAUX at code 0)
+    # would otherwise follow its gates when they are set, and the offset could never be taken out.
+    references = sorted({reference for _, reference in SETTLED_GATES} - {"vdd"})
+    log = run(with_control(base, ["op", *(f"print v({node})" for node in [*(node for node, _ in SETTLED_GATES), *references])]),
+              folder, "op")
+    starts = {node: measured(log, f"v({node})") for node, _ in SETTLED_GATES}
+    held = {node: measured(log, f"v({node})") for node in references}
+
+    # SHORT RUNS UNTIL EVERY MEAN SITS ON ITS BIAS
+    history = {}
+    for attempt in range(SETTLE_RUNS):
+        lines = ["run"]
+        for index, (node, reference) in enumerate(SETTLED_GATES):
+            lines += [f"let offset{index} = v({node}) - v({reference})",
+                      f"meas tran mean{index} avg offset{index} from={SETTLE_FROM:.7g} to={SETTLE_TO:.7g}"]
+        deck = with_control(base.replace("\n.tran ", "\n" + ic_line({**starts, **held}) + "\n.tran ", 1), lines)
+        log = run(deck, folder, f"settle{attempt}")
+        offsets = {node: measured(log, f"mean{index}") for index, (node, _) in enumerate(SETTLED_GATES)}
+        if all(abs(offset) < SETTLE_TOLERANCE for offset in offsets.values()):
+            line = ic_line({**starts, **held})
+            with _settled_lock:
+                _settled[key] = line
+            return line
+        updated = {node: next_start(starts[node], offsets[node], history.get(node)) for node in starts}
+        history = {node: (starts[node], offsets[node]) for node in starts}
+        starts = updated
+    worst = max(offsets, key=lambda node: abs(offsets[node]))
+    raise SimulationError(f"{worst} still {1000 * offsets[worst]:.1f} mV off its bias after {SETTLE_RUNS} short runs")
+
+
+def running_deck(header_text, netlist, code, pin, folder, **options):
+    """The two-tone deck started from the settled state of its condition and code."""
+    start = settled(header_text, netlist, code, Path(folder) / "settle", top=options.get("top", TOP))
+    return twotone_deck(header_text, netlist, code, pin, start=start, **options)
+
+
 def twotone_figures(header_text, netlist, code, pin, folder):
-    """Run the two-tone deck in folder and measure it over the 20 ns window after 5 ns."""
-    run(twotone_deck(header_text, netlist, code, pin), folder, "twotone")
+    """Run the settled two-tone deck in folder and measure it over the 20 ns window after 5 ns."""
+    run(running_deck(header_text, netlist, code, pin, folder), folder, "twotone")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
     return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], pin, 5e-9, 20e-9)
 

@@ -52,3 +52,36 @@ def test_bench_failure_exits_non_zero(capsys, error):
         sim.bench(main, "demo")
     assert stop.value.code == 1
     assert "demo bench failed" in capsys.readouterr().err
+
+
+# START-UP STATE
+
+def test_next_start_first_step_takes_the_offset_out():
+    assert sim.next_start(0.80, 0.09) == pytest.approx(0.71)
+    assert sim.next_start(0.80, -0.09) == pytest.approx(0.89)
+
+
+def test_next_start_secant_lands_on_a_linear_root():
+    # mean offset = 1.45 * (start - 0.75), so the root is 0.75 whatever the first two starts
+    def offset(start):
+        return 1.45 * (start - 0.75)
+    first, second = 0.80, sim.next_start(0.80, offset(0.80))
+    third = sim.next_start(second, offset(second), previous=(first, offset(first)))
+    assert third == pytest.approx(0.75, abs=1e-12)
+    assert second != pytest.approx(0.75, abs=1e-3)
+
+
+def test_next_start_clamps_a_flat_slope():
+    low = sim.SLOPE_RANGE[0]
+    assert sim.next_start(0.5, 0.002, previous=(0.4, 0.002)) == pytest.approx(0.5 - 0.002 / low)
+
+
+def test_ic_line_lists_every_node():
+    assert sim.ic_line({"xdut.xquad.qp": 0.9, "xdut.vb_quad": 0.81}) == ".ic v(xdut.xquad.qp)=0.900000 v(xdut.vb_quad)=0.810000"
+
+
+def test_twotone_deck_puts_the_start_before_the_run():
+    deck = sim.twotone_deck(SS_COLD.read_text(), "cells.spice", 8, start=".ic v(xdut.xquad.qp)=0.9")
+    lines = deck.split("\n")
+    assert lines.index(".ic v(xdut.xquad.qp)=0.9") + 1 == lines.index(".tran 2p 25n 0 2p")
+    assert ".ic" not in sim.twotone_deck(SS_COLD.read_text(), "cells.spice", 8)

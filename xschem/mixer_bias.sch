@@ -22,11 +22,13 @@ the 40 um main device} 860 420 0 0 0.25 0.25 {}
 T {25 uA into the half-on
 switch replica} 1220 420 0 0 0.25 0.25 {}
 T {half-on switch replica,
-0.7 mA x 1.43/40} 1530 420 0 0 0.25 0.25 {}
-T {sets the Gm drain
-target near 0.27 V} 1880 420 0 0 0.25 0.25 {}
-T {bleed master, 50 uA; the bleed
-devices are 12 times wider} 200 720 0 0 0.25 0.25 {}
+0.25 mA x 4/40} 1530 420 0 0 0.25 0.25 {}
+T {sets the Gm drain near 0.3 V,
+midway between the main device's
+and the on switch's limits} 1880 420 0 0 0.25 0.25 {}
+T {bleed master, 125 uA; the bleed
+devices are 12 times wider: 1.5 mA,
+so the switches and load carry 0.5 mA} 200 720 0 0 0.25 0.25 {}
 T {PTAT cell for the DAC unit:
 12 uA into the diode MNA} 570 720 0 0 0.25 0.25 {}
 T {weak-inversion diode
@@ -174,7 +176,7 @@ C {devices/lab_pin.sym} 280 590 0 1 {name=l23 sig_type=std_logic lab=VB_MAIN}
 C {devices/lab_pin.sym} 350 540 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 550 0 0 {name=MNQ2
 l=0.13u
-w=7.1u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -210,7 +212,7 @@ C {devices/lab_pin.sym} 1300 590 0 1 {name=l35 sig_type=std_logic lab=VB_QUAD}
 C {devices/lab_pin.sym} 1370 540 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 540 0 0 {name=MNQ
 l=0.13u
-w=1.43u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -222,7 +224,7 @@ C {devices/lab_pin.sym} 1660 590 0 1 {name=l39 sig_type=std_logic lab=QS}
 C {devices/lab_pin.sym} 1730 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1910 540 0 0 {name=RQ
 w=1u
-l=48u
+l=50u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -246,7 +248,7 @@ C {devices/lab_pin.sym} 340 890 0 1 {name=l45 sig_type=std_logic lab=VB_BLEED}
 C {devices/lab_pin.sym} 410 840 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 990 0 0 {name=MN3
 l=1u
-w=5u
+w=12.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -8,7 +8,12 @@ T {2 pF with 493 kohm,
 corner under 1 MHz} 500 -20 0 0 0.25 0.25 {}
 T {follower gate biased at VDD} 760 -20 0 0 0.25 0.25 {}
 T {follower: wide, low Vov, L=0.13 um
-for gm, so less loss into 1 kohm} 160 420 0 0 0.25 0.25 {}
+for gm, so less loss into 1 kohm;
+bulk on its source in an isolated
+p-well, so no body effect} 160 420 0 0 0.25 0.25 {}
+T {isolated p-well of each
+follower: nBuLay under an
+N-well ring at VDD} 160 700 0 0 0.25 0.25 {}
 T {0.7 mA sink, 14 times MN0 of mixer_bias} 680 420 0 0 0.25 0.25 {}
 T {estimated wire loads} 1250 420 0 0 0.25 0.25 {}
 N 560 70 560 50 {lab=IFL_P}
@@ -21,10 +26,10 @@ N 790 200 790 180 {lab=FN}
 N 790 260 790 280 {lab=VDD}
 N 230 490 230 470 {lab=VDD}
 N 230 550 230 570 {lab=IF_P}
-N 230 520 300 520 {lab=VSS}
+N 230 520 300 520 {lab=IF_P}
 N 460 490 460 470 {lab=VDD}
 N 460 550 460 570 {lab=IF_N}
-N 460 520 530 520 {lab=VSS}
+N 460 520 530 520 {lab=IF_N}
 N 780 490 780 470 {lab=IF_P}
 N 780 550 780 570 {lab=VSS}
 N 780 520 850 520 {lab=VSS}
@@ -95,7 +100,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 190 520 0 0 {name=l9 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 230 470 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 230 570 0 1 {name=l11 sig_type=std_logic lab=IF_P}
-C {devices/lab_pin.sym} 300 520 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 520 0 1 {name=l12 sig_type=std_logic lab=IF_P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 520 0 0 {name=MFN
 l=0.13u
 w=60u
@@ -107,7 +112,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 420 520 0 0 {name=l13 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 460 470 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 570 0 1 {name=l15 sig_type=std_logic lab=IF_N}
-C {devices/lab_pin.sym} 530 520 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 530 520 0 1 {name=l16 sig_type=std_logic lab=IF_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=MSP
 l=1u
 w=70u
@@ -173,3 +178,21 @@ N 1040 730 1040 710 {lab=SG}
 N 1040 790 1040 810 {lab=VSS}
 C {devices/lab_pin.sym} 1040 710 0 1 {name=l31 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 230 820 0 0 {name=IBP
+model=isolbox
+l=10u
+w=16u
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 230 760 0 1 {name=l40 sig_type=std_logic lab=IF_P}
+C {devices/lab_pin.sym} 230 820 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 230 880 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 460 820 0 0 {name=IBN
+model=isolbox
+l=10u
+w=16u
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 760 0 1 {name=l43 sig_type=std_logic lab=IF_N}
+C {devices/lab_pin.sym} 460 820 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 880 0 1 {name=l45 sig_type=std_logic lab=VSS}

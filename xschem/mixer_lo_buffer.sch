@@ -6,8 +6,10 @@ S {}
 E {}
 T {1 pF with 200 kohm, 200 ns} 450 -20 0 0 0.25 0.25 {}
 T {LO gates biased at LGB} 720 -20 0 0 0.25 0.25 {}
-T {290 ohm: 0.4 V peak per
-side at 3 mA with bcs} 980 -20 0 0 0.25 0.25 {}
+T {275 ohm: the LO at the quad gates
+stays near 0.33 V peak per side where it
+is least, because more only pushes the
+on switch out of saturation} 980 -20 0 0 0.25 0.25 {}
 T {LO pair, fully steered by 0.3 V per side} 160 420 0 0 0.25 0.25 {}
 T {3 mA tail, 60 times
 MN0 of mixer_bias} 700 420 0 0 0.25 0.25 {}
@@ -88,7 +90,7 @@ C {devices/lab_pin.sym} 750 180 0 1 {name=l7 sig_type=std_logic lab=LGN}
 C {devices/lab_pin.sym} 750 280 0 1 {name=l8 sig_type=std_logic lab=LGB}
 C {sg13g2_pr/rppd.sym} 1010 100 0 0 {name=RLP
 w=4u
-l=4.4u
+l=4.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -100,7 +102,7 @@ C {devices/lab_pin.sym} 1010 50 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1010 150 0 1 {name=l10 sig_type=std_logic lab=LOB_P}
 C {sg13g2_pr/rppd.sym} 1010 250 0 0 {name=RLN
 w=4u
-l=4.4u
+l=4.2u
 model=rppd
 body=VSS
 spiceprefix=X

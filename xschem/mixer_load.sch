@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {375 ohm: 0.51 V drop at
-1.26 mA with wcs at -40 C} 160 -20 0 0 0.25 0.25 {}
+T {341 ohm: 0.2 V drop at
+0.5 mA with wcs at -40 C, so an on
+switch stays saturated} 160 -20 0 0 0.25 0.25 {}
 T {0.5 pF, IF pole near 0.85 GHz} 890 -20 0 0 0.25 0.25 {}
 N 190 70 190 50 {lab=VDD}
 N 190 130 190 150 {lab=IFL_P}
@@ -21,7 +22,7 @@ C {devices/iopin.sym} 0 60 0 0 {name=p3 lab=IFL_P}
 C {devices/iopin.sym} 0 90 0 0 {name=p4 lab=IFL_N}
 C {sg13g2_pr/rppd.sym} 190 100 0 0 {name=RLP
 w=4u
-l=5.5u
+l=5.0u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -33,7 +34,7 @@ C {devices/lab_pin.sym} 190 50 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 190 150 0 1 {name=l2 sig_type=std_logic lab=IFL_P}
 C {sg13g2_pr/rppd.sym} 370 100 0 0 {name=RLN
 w=4u
-l=5.5u
+l=5.0u
 model=rppd
 body=VSS
 spiceprefix=X
