@@ -225,44 +225,110 @@ def iip2_dbm(pin_dbm, response, backend, feed_p, feed_n):
 # NOISE ESTIMATE
 
 BOLTZMANN = 1.380649e-23
-SOURCE_OHMS = 100.0
+SOURCE_OHMS = 100.0  # differential, 50 ohm per side
 REFERENCE_KELVIN = 290.0
+SIDEBANDS = 2
+NOISE_STATES = (1, 2)
+NOISE_LINES = tuple(f"{quantity}_{state}" for state in NOISE_STATES
+                    for quantity in ("if_noise", "held_gain", "held_gain_pins"))
+TONE_HZ = (2.50e9, 0.25e9)  # RF and IF of the one-tone run
+TONE_START = 5e-9
+TONE_WINDOW = 4e-9
 
 
-def noise_figure_db(input_noise_held):
-    """DSB noise figure from the input-referred noise with the switches held each way.
+def _positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return float(value)
 
-    input_noise_held holds the input noise density (V/sqrt(Hz)) of each held state,
-    with the source itself noiseless. The held gain is pi/2 times the conversion gain,
-    and the two sidebands carry the source noise, so the DSB figure is the held one
-    plus 10 log10(pi^2 / 8).
+
+def _held_pair(values, name):
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{name}: two held states needed, got {values!r}") from None
+    if len(values) != len(NOISE_STATES):
+        raise ValueError(f"{name}: two held states needed, got {len(values)}")
+    return [_positive(value, name) for value in values]
+
+
+def noise_figure_db(if_noise_held, conversion_gain):
+    """DSB noise figure from the IF noise with the switches held each way.
+
+    if_noise_held holds the IF noise density (V/sqrt(Hz)) of each held state with the source
+    noiseless, and conversion_gain is the IF voltage per volt of differential source EMF with
+    the LO running. The source noise reaches the IF from both sidebands, each at that gain.
     """
-    values = [float(value) for value in input_noise_held]
-    if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
-        raise ValueError(f"two positive input noise densities needed, got {input_noise_held!r}")
-    held = (values[0] ** 2 + values[1] ** 2) / 2
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
-    held_db = 10 * math.log10((held + source) / source)
-    return held_db, held_db + 10 * math.log10(math.pi ** 2 / 8)
+    densities = _held_pair(if_noise_held, "IF noise density")
+    gain = _positive(conversion_gain, "conversion gain")
+    device = (densities[0] ** 2 + densities[1] ** 2) / 2
+    source = SIDEBANDS * gain ** 2 * 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
+    return 10 * math.log10(1 + device / source)
 
 
 def read_noise(path):
-    """Input noise of the two held states, one 'held_state_N = value' line each."""
+    """IF noise density and held gains of both states, one 'name = value' line each."""
     found = {}
     with open(path, encoding="ascii", errors="replace") as handle:
         for line in handle:
             words = line.replace("=", " ").split()
-            if len(words) == 2 and words[0] in ("held_state_1", "held_state_2"):
+            if len(words) == 2 and words[0] in NOISE_LINES:
                 if words[0] in found:
                     raise ValueError(f"{path}: {words[0]} given twice")
                 try:
                     found[words[0]] = float(words[1])
                 except ValueError:
                     raise ValueError(f"{path}: {words[0]} is not a number") from None
-    missing = [name for name in ("held_state_1", "held_state_2") if name not in found]
+    missing = [name for name in NOISE_LINES if name not in found]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found["held_state_1"], found["held_state_2"]
+    return {quantity: tuple(found[f"{quantity}_{state}"] for state in NOISE_STATES)
+            for quantity in ("if_noise", "held_gain", "held_gain_pins")}
+
+
+def conversion_gains(path):
+    """IF volts per volt of differential source EMF and per volt at the pins, from a one-tone run.
+
+    The run writes ifd, rfd (RF_P - RF_N) and emfd (the source EMF, P less N).
+    """
+    wave = tones.read_waveform(path)
+    missing = [name for name in ("ifd", "rfd", "emfd") if name not in wave]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    rf, if_ = TONE_HZ
+    output = abs(tones.phasor(wave["time"], wave["ifd"], if_, TONE_START, TONE_WINDOW))
+    emf = abs(tones.phasor(wave["time"], wave["emfd"], rf, TONE_START, TONE_WINDOW))
+    pins = abs(tones.phasor(wave["time"], wave["rfd"], rf, TONE_START, TONE_WINDOW))
+    if not (output > 0 and emf > 0 and pins > 0):
+        raise ValueError(f"{path}: no tone at the source, the pins or the IF")
+    return output / emf, output / pins
+
+
+def _power_mean(pair):
+    return math.sqrt((pair[0] ** 2 + pair[1] ** 2) / 2)
+
+
+def noise_figures(noise_log, tone_wave):
+    """The estimate and the gains beside it, as figure name to value."""
+    held = read_noise(noise_log)
+    conversion, conversion_pins = conversion_gains(tone_wave)
+    held_gain = _power_mean(_held_pair(held["held_gain"], "held gain"))
+    held_gain_pins = _power_mean(_held_pair(held["held_gain_pins"], "held gain at the pins"))
+    figures = {f"if_noise_state{state}_nv": density * 1e9
+               for state, density in zip(NOISE_STATES, _held_pair(held["if_noise"], "IF noise density"))}
+    figures.update({
+        "held_gain_db": 20 * math.log10(held_gain),
+        "conversion_gain_db": 20 * math.log10(conversion),
+        "gain_ratio_db": 20 * math.log10(held_gain / conversion),
+        "held_gain_pins_db": 20 * math.log10(held_gain_pins),
+        "conversion_gain_pins_db": 20 * math.log10(conversion_pins),
+        "nf_dsb_db": noise_figure_db(held["if_noise"], conversion),
+        # The same estimate with the conversion gain taken as 2/pi of the held gain
+        "nf_dsb_half_pi_db": noise_figure_db(held["if_noise"], held_gain * 2 / math.pi),
+    })
+    return figures
 
 
 # COMMAND LINE
@@ -270,16 +336,17 @@ def read_noise(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ossicle.model")
     commands = parser.add_subparsers(dest="command", required=True)
-    noise = commands.add_parser("noise", help="DSB noise figure estimate from the held .noise runs")
-    noise.add_argument("file")
+    noise = commands.add_parser("noise", help="DSB noise figure estimate from a noise bench's run folder")
+    noise.add_argument("noise_log", help="log of the held .noise runs")
+    noise.add_argument("tone_wave", help="wave.txt of the one-tone run")
     arguments = parser.parse_args(argv)
     try:
-        held_db, dsb_db = noise_figure_db(read_noise(arguments.file))
+        figures = noise_figures(arguments.noise_log, arguments.tone_wave)
     except (OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"nf_held_db = {held_db:.4f}")
-    print(f"nf_dsb_db = {dsb_db:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -225,38 +225,170 @@ def test_iip2_without_feedthrough_fails():
 
 # NOISE ESTIMATE
 
-def test_noise_equal_to_source_is_three_db():
-    source = math.sqrt(4 * model.BOLTZMANN * 290 * 100)
-    held, dsb = model.noise_figure_db((source, source))
-    assert held == pytest.approx(10 * math.log10(2), abs=1e-9)
-    assert dsb - held == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=1e-9)
+SOURCE_NOISE = 4 * model.BOLTZMANN * 290 * 100  # V^2/Hz of differential EMF
+HELD_GAIN = 3.2
+RATIO_DB = 5.22  # held gain over conversion gain
+CONVERSION_GAIN = HELD_GAIN / 10 ** (RATIO_DB / 20)
 
 
-@pytest.mark.parametrize("densities", [(2e-9, 4e-9), (4e-9, 2e-9)])
-def test_noise_averages_the_held_states(densities):
-    source = 4 * model.BOLTZMANN * 290 * 100
-    held, _ = model.noise_figure_db(densities)
-    assert held == pytest.approx(10 * math.log10((10e-18 + source) / source), abs=1e-9)
+def if_noise(excess, gain=CONVERSION_GAIN):
+    """IF density of device noise excess times the source's own in both sidebands."""
+    return math.sqrt(excess * 2 * gain ** 2 * SOURCE_NOISE)
+
+
+def test_noise_known_answer_from_gain_ratio():
+    # Held input-referred noise equal to the source's gives 1 + ratio^2 / 2.
+    density = math.sqrt(SOURCE_NOISE) * HELD_GAIN
+    assert model.noise_figure_db((density, density), CONVERSION_GAIN) == pytest.approx(4.2542, abs=1e-4)
+
+
+def test_noise_with_half_pi_ratio():
+    density = math.sqrt(SOURCE_NOISE) * HELD_GAIN
+    gain = HELD_GAIN * 2 / math.pi
+    assert model.noise_figure_db((density, density), gain) == pytest.approx(3.4902, abs=1e-4)
+
+
+def test_noise_counts_both_sidebands():
+    # Device noise equal to the source noise of one sideband is half of both.
+    one_sideband = CONVERSION_GAIN * math.sqrt(SOURCE_NOISE)
+    assert model.noise_figure_db((one_sideband, one_sideband), CONVERSION_GAIN) == pytest.approx(1.7609, abs=1e-4)
+    assert model.noise_figure_db((if_noise(1), if_noise(1)), CONVERSION_GAIN) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_twice_the_gain_quarters_the_excess():
+    density = if_noise(9)
+    assert model.noise_figure_db((density, density), CONVERSION_GAIN) == pytest.approx(10.0, abs=1e-9)
+    assert model.noise_figure_db((density, density), 2 * CONVERSION_GAIN) == pytest.approx(
+        10 * math.log10(1 + 9 / 4), abs=1e-9)
+
+
+def test_twice_the_noise_power_doubles_the_excess():
+    density = if_noise(18)
+    assert model.noise_figure_db((density, density), CONVERSION_GAIN) == pytest.approx(12.7875, abs=1e-4)
+
+
+@pytest.mark.parametrize("densities", [(if_noise(1), if_noise(3)), (if_noise(3), if_noise(1))])
+def test_noise_averages_the_held_states_in_power(densities):
+    assert model.noise_figure_db(densities, CONVERSION_GAIN) == pytest.approx(4.7712, abs=1e-4)
+
+
+@pytest.mark.parametrize("densities", [(), (3e-9,), (3e-9, 3e-9, 3e-9), None, (3e-9, math.nan), (math.inf, 3e-9),
+                                       (3e-9, -1e-9), (0.0, 3e-9), ("3e-9", 3e-9), (3e-9, None), (True, 3e-9)])
+def test_bad_noise_densities_fail(densities):
+    with pytest.raises(ValueError):
+        model.noise_figure_db(densities, CONVERSION_GAIN)
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0, math.nan, math.inf, None, "1.2"])
+def test_bad_conversion_gain_fails(gain):
+    with pytest.raises(ValueError):
+        model.noise_figure_db((3e-9, 3e-9), gain)
+
+
+NOISE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+if_noise_1 = {noise_1}
+held_gain_1 = 1.6566e+00
+held_gain_pins_1 = 3.1925e+00
+Reset re-loads circuit
+if_noise_2 = {noise_2}
+held_gain_2 = 1.6572e+00
+held_gain_pins_2 = 3.1926e+00
+"""
 
 
 def test_noise_log_read(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("Doing analysis\nheld_state_1 = 3.8714e-09\nheld_state_2 = 3.87e-09\n")
-    assert model.read_noise(path) == (3.8714e-09, 3.87e-09)
+    path = tmp_path / "noise.log"
+    path.write_text(NOISE_LOG.format(noise_1="6.4132e-09", noise_2="6.4130e-09"))
+    held = model.read_noise(path)
+    assert held["if_noise"] == (6.4132e-09, 6.4130e-09)
+    assert held["held_gain"] == (1.6566, 1.6572)
+    assert held["held_gain_pins"] == (3.1925, 3.1926)
 
 
-@pytest.mark.parametrize("text", ["held_state_1 = 3e-9\n", "held_state_1 = 3e-9\nheld_state_2 = nine\n",
-                                  "held_state_1 = 3e-9\nheld_state_1 = 3e-9\nheld_state_2 = 3e-9\n"])
+@pytest.mark.parametrize("text", [
+    NOISE_LOG.format(noise_1="6.4e-09", noise_2="6.4e-09").replace("held_gain_2", "held_gain_3"),
+    NOISE_LOG.format(noise_1="6.4e-09", noise_2="nine"),
+    NOISE_LOG.format(noise_1="6.4e-09", noise_2="6.4e-09") + "if_noise_1 = 6.4e-09\n",
+    "",
+])
 def test_bad_noise_log_fails(tmp_path, text):
-    path = tmp_path / "run.log"
+    path = tmp_path / "noise.log"
     path.write_text(text)
     with pytest.raises(ValueError):
         model.read_noise(path)
 
 
-def test_negative_noise_fails():
+def test_missing_noise_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.read_noise(tmp_path / "noise.log")
+
+
+def write_tone(path, gain, emf=0.02, pins=0.5, columns=("ifd", "rfd", "emfd"), stop=9e-9, leakage=0.01):
+    """One-tone run: EMF at 2.50 GHz, the pins at a fraction of it, and the IF with LO and RF leakage."""
+    time = np.arange(0, stop + 1e-15, 2e-12)
+    signal = {"emfd": emf * np.cos(2 * np.pi * 2.50e9 * time),
+              "rfd": pins * emf * np.cos(2 * np.pi * 2.50e9 * time - 0.3),
+              "ifd": gain * emf * np.cos(2 * np.pi * 0.25e9 * time + 1.1)
+              + leakage * (np.cos(2 * np.pi * 2.25e9 * time) + 0.5 * np.cos(2 * np.pi * 2.50e9 * time))}
+    rows = ["time " + " ".join(columns)]
+    rows += [" ".join(f"{value:.12e}" for value in (instant, *(signal[name][index] for name in columns)))
+             for index, instant in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_conversion_gains_from_emf_and_pins(tmp_path):
+    emf_gain, pin_gain = model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9))
+    # The phasor's resampling leaves the leakage about 1e-4 of the IF
+    assert emf_gain == pytest.approx(0.9, rel=1e-3)
+    assert pin_gain == pytest.approx(1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("columns", [("ifd", "rfd"), ("ifd", "emfd"), ("rfd", "emfd")])
+def test_tone_without_a_column_fails(tmp_path, columns):
     with pytest.raises(ValueError):
-        model.noise_figure_db((3e-9, -1e-9))
+        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9, columns=columns))
+
+
+def test_tone_shorter_than_window_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9, stop=8e-9))
+
+
+def test_garbled_tone_fails(tmp_path):
+    path = write_tone(tmp_path / "wave.txt", 0.9)
+    lines = path.read_text().split("\n")
+    lines[1000] = lines[1000].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        model.conversion_gains(path)
+
+
+def test_silent_tone_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.0, leakage=0.0))
+
+
+def test_noise_figures_of_a_run(tmp_path):
+    gain = 0.9
+    density = if_noise(9, gain)
+    log = tmp_path / "noise.log"
+    log.write_text(NOISE_LOG.format(noise_1=f"{density:.10e}", noise_2=f"{density:.10e}"))
+    figures = model.noise_figures(log, write_tone(tmp_path / "wave.txt", gain))
+    held = math.sqrt((1.6566 ** 2 + 1.6572 ** 2) / 2)
+    assert figures["nf_dsb_db"] == pytest.approx(10.0, abs=1e-2)
+    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-2)
+    assert figures["conversion_gain_pins_db"] == pytest.approx(20 * math.log10(2 * gain), abs=1e-2)
+    assert figures["held_gain_db"] == pytest.approx(20 * math.log10(held), abs=1e-9)
+    assert figures["gain_ratio_db"] == pytest.approx(20 * math.log10(held / gain), abs=1e-2)
+    assert figures["nf_dsb_half_pi_db"] == pytest.approx(model.noise_figure_db((density, density), held * 2 / math.pi))
+
+
+def test_noise_command_fails_on_a_bad_log(tmp_path, capsys):
+    log = tmp_path / "noise.log"
+    log.write_text(NOISE_LOG.format(noise_1="6.4e-09", noise_2="-6.4e-09"))
+    assert model.main(["noise", str(log), str(write_tone(tmp_path / "wave.txt", 0.9))]) == 1
+    assert "nf_dsb_db" not in capsys.readouterr().out
 
 
 # TONE PHASES
