@@ -239,10 +239,10 @@ and ff_hot, and the crossing rows the worst of all six.
      - ``make iip2-mismatch``, 25 December 2026
    * - DSB noise figure, estimate (stretch)
      - at most 12 dB
-     - 12.27 dB, missed
+     - 13.10 dB, missed
      - ff_hot
-     - model on the extracted core's .noise
-     - noise, row nf_dsb
+     - model on the extracted core's .noise and conversion gain
+     - noise, row nf_dsb, ``signoff sim`` of 25 December 2026
    * - Trim DAC monotonic, 10 mismatch samples
      - monotonic
      - every sample
@@ -284,6 +284,20 @@ transconductor's IM3 cannot move the mixer by 3 dB, and the row carries three re
 
 The model's IIP2 reads 6 to 31 dB above the transistors in 9 of 10 samples on the schematic,
 so the stretch row iip2_model is optimistic (note "Corners, crossings and mismatch").
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The IF noise
+is taken from .noise on the extracted core with the switches held each way, and it is referred
+to the source with the conversion gain of a one-tone run at the same corner, counting the
+source noise in both sidebands (note "Error and noise model"). It reads 12.21 dB at tt,
+10.69 dB at ss_cold and 13.10 dB at ff_hot (``signoff sim`` runs of 25 December 2026).
+Holding the switches leaves out three terms:
+
+- the switches' own noise while both switches of a pair conduct around each LO crossing,
+- the LO buffer's noise, because the quad gates are held by ideal sources,
+- noise folded to the IF from the sidebands of the LO harmonics.
+
+The first two can only raise the figure, so the mixer's DSB noise figure is expected above
+the estimate.
 
 Plots
 -----

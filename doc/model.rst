@@ -102,18 +102,103 @@ samples. The layout's own balance is judged by layout_iip2 on transistors.
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the noise bench runs ``.noise`` with the quad's gates
-forced so that the switches are held each way, and the model combines the two input-referred
-densities :math:`v_1` and :math:`v_2`. With the source noise :math:`4kT_0 \cdot 100\ \Omega`
-at 290 K,
+ngspice has no periodic noise analysis, so the noise bench estimates the DSB noise figure from
+two runs at its own corner, both at code 8:
+
+- ``.noise`` with the quad's gate nets forced 0.3 V either side of VB_QUAD, once with the QP
+  switches on and once with the QN switches on. It gives the noise density at the IF output
+  at 250 MHz with the RF source's resistors noiseless. The deck selects the sparse solver,
+  because KLU does not run ``.noise``.
+- a one-tone transient at 2.50 GHz and -30 dBm with the LO running, which gives the conversion
+  gain *G* from the differential source EMF to the IF over a 4 ns window after 5 ns of settling.
+
+With :math:`N_{out}` the mean of the two held states' IF noise power density,
 
 .. math::
 
-   NF_{held} = 10 \log_{10} \frac{(v_1^2 + v_2^2)/2 + 4kT_0 R_S}{4kT_0 R_S}, \qquad
-   NF_{DSB} = NF_{held} + 10 \log_{10}\frac{\pi^2}{8}
+   F_{DSB} = 1 + \frac{N_{out}}{2\, G^2 \cdot 4kT_0 \cdot 100\ \Omega}
 
-because the held gain is π/2 times the conversion gain. It is an estimate and is labelled as
-one.
+The denominator is the source noise that reaches the IF. Its differential EMF noise is
+:math:`4kT_0 \cdot 100\ \Omega` at 290 K, and it reaches the IF from the RF and the image
+sideband, each with the conversion gain.
+
+Both *G* and the source noise refer to the source EMF, and :math:`N_{out}` is read at the IF,
+so no input plane enters the noise itself. The pins see about half of the EMF across the
+termination, and a gain taken at the pins would make the estimate read about 5 dB low at tt.
+The transient reads the EMF from the source nodes (RFSP - RFSN). The ``.noise`` run drives
+RF_P alone through its 50 ohm from a 1 V source, which is 1 V of differential EMF as well.
+
+The bench prints the held gain at 250 MHz (from the EMF, and from the pins at one AC point in
+each held state) and the conversion gain at both planes, beside nf_dsb_db. nf_dsb_half_pi_db
+is the same estimate with *G* taken as 2/π of the held gain, as the earlier formula assumed.
+
+Holding the switches turns the mixer into a linear circuit at 250 MHz, and every noise source
+of the circuit is counted at that frequency through the held path. We leave out:
+
+- the switches' own noise during commutation. A held switch is either off or a common-gate
+  device on the high impedance of the Gm drain, which adds little, while in the running mixer
+  both switches of a pair conduct around each LO crossing and their noise reaches the IF.
+- the LO buffer's noise. The quad gates are held by ideal sources, so neither the buffer nor
+  the quad's gate bias resistors add noise at the switches.
+- noise folded from the LO harmonics. In the running mixer noise near 3 LO ± IF, 5 LO ± IF and
+  higher also converts to the IF. The source's share of it is not counted at all, because the
+  source is noiseless in ``.noise``. The circuit's own noise at those sidebands is stood in for
+  by its density at 250 MHz, which holds only for white noise and a path that stays flat up to
+  the harmonics.
+
+The first two can only add noise, so the mixer's DSB figure is expected above the estimate.
+
+The figures below come from ``signoff sim signoff/mixer.toml noise --corner CORNER -j 2`` on
+25 December 2026, on the extracted core at code 8. Each noise figure is an estimate from
+``.noise`` with the switches held, referred with the conversion gain of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held gain, EMF
+     - Conversion gain, EMF
+     - Ratio
+     - Held gain, pins
+     - Conversion gain, pins
+     - nf_dsb_db
+     - nf_dsb_half_pi_db
+   * - tt
+     - 4.39 dB
+     - -0.85 dB
+     - 5.24 dB
+     - 10.08 dB
+     - 4.96 dB
+     - 12.21 dB
+     - 10.98 dB
+   * - ss_cold
+     - 4.82 dB
+     - -0.22 dB
+     - 5.04 dB
+     - 10.18 dB
+     - 5.27 dB
+     - 10.69 dB
+     - 9.68 dB
+   * - ff_hot
+     - 3.71 dB
+     - -1.14 dB
+     - 4.85 dB
+     - 9.78 dB
+     - 5.01 dB
+     - 13.10 dB
+     - 12.21 dB
+
+The conversion gain lies 4.85 to 5.24 dB below the held gain, not the 3.92 dB of π/2, so the
+estimate rose from 11.06 to 12.21 dB at tt and from 12.27 to 13.10 dB at ff_hot against the
+earlier formula (its tt figure rerun the same day, the ff_hot one from the CI run of
+25 December 2026). The earlier formula also scaled the source term by π²/8 and read 0.06
+to 0.08 dB above nf_dsb_half_pi_db. The IF noise of the two held states agrees within
+0.001 %.
+
+The small-signal gain at the pins, 4.96 dB at tt, lies 0.10 dB above the gain row's figure,
+which comes from the two-tone run at -20 dBm per tone. A 25 ns one-tone run at tt read the
+same gain within 0.002 dB over a 20 ns window as over the bench's 4 ns. The bench takes about
+30 s of wall time per corner on two cores, most of it in the transient.
 
 Agreement with the transistors
 ------------------------------
