@@ -20,14 +20,16 @@ def main():
     tester_header = sim.header(paths["SIGNOFF_HEADER"], vdd=TESTER_VDD, temp=TESTER_TEMP)
     sampled = "_mismatch" in held_header
 
-    # BOTH CONDITIONS, AND THE FEEDTHROUGH UNDER MISMATCH
+    # BOTH CONDITIONS, AND THE FEEDTHROUGH AND COMMUTATION UNDER MISMATCH
     with ThreadPoolExecutor(3) as pool:
         held_job = pool.submit(characterize.mixer_model, held_header, netlist, work / "held", PIN)
         tester_job = None if tester_header == held_header else pool.submit(characterize.mixer_model, tester_header, netlist, work / "tester", PIN)
         feed_job = pool.submit(characterize.feedthrough, held_header, netlist, 0, work / "feed") if sampled else None
+        commutation_job = pool.submit(characterize.commutation, held_header, netlist, work / "commutation") if sampled else None
         gms, held, backend, measured = held_job.result()
         tester, tester_backend = (held, backend) if tester_job is None else tester_job.result()[1:3]
         feed = feed_job.result() if feed_job else None
+        pairs = commutation_job.result()[0] if commutation_job else None
 
     # PROCEDURE ON THE MODEL AT THE TESTER CONDITION
     code = trim.best_code(TRIAL_CODES, [tester_backend.im3_watts(tester[trial]) for trial in TRIAL_CODES])
@@ -53,10 +55,13 @@ def main():
 
     # IIP2 UNDER MISMATCH
     if feed:
-        print(f"feed_p_ohm = {abs(feed[0]):.4f}")
-        print(f"feed_n_ohm = {abs(feed[1]):.4f}")
-        print(f"iip2_code8_dbm = {model.iip2_dbm(PIN, held[8], backend, *feed):.3f}")
-        print(f"iip2_dbm = {model.iip2_dbm(PIN, held[code], backend, *feed):.3f}")
+        feed_p, feed_n, load = feed
+        quad = model.QuadIM2(pairs={"p": pairs["gm_p"], "n": pairs["gm_n"]}, load=load)
+        print(f"feed_p_ohm = {abs(feed_p):.4f}")
+        print(f"feed_n_ohm = {abs(feed_n):.4f}")
+        print(f"load_ohm = {abs(load):.2f}")
+        print(f"iip2_code8_dbm = {model.iip2_dbm(PIN, held[8], backend, feed_p, feed_n, quad=quad):.3f}")
+        print(f"iip2_dbm = {model.iip2_dbm(PIN, held[code], backend, feed_p, feed_n, quad=quad):.3f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ START = 5e-9
 WINDOW = 20e-9
 FEED_AMPS = 200e-6  # test current at each Gm drain, a tenth of the rest current
 FEED_HZ = (100e6, 150e6)  # GM_P and GM_N; no product of order below 4 lands on either
+LOAD_AMPS = 10e-6  # differential test current at IFL_P and IFL_N
+LOAD_HZ = 50e6  # the two-tone difference frequency
 
 # The bias, DAC and transconductor as in the mixer, with the drains held by DC sources
 GM_CELLS = """vdd VDD 0 {{vdd}}
@@ -191,18 +193,28 @@ def gm_alone(header_text, netlist, levels, code, pin, folder):
 
 
 def feedthrough(header_text, netlist, code, folder):
-    """IF volts per ampere of low-frequency current sunk at GM_P and at GM_N, LO running, RF quiet."""
+    """LO running, RF quiet: IF volts per ampere sunk at GM_P and at GM_N, and per ampere at the load.
+
+    The load term is the differential IFL current at the difference frequency. Its
+    test current is small, so the third-order product of the two Gm test currents
+    that lands on it stays far below it.
+    """
     deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, power=False)
     sources = [f"iinjp xdut.gm_p 0 sin(0 {FEED_AMPS:g} {FEED_HZ[0]:g})",
-               f"iinjn xdut.gm_n 0 sin(0 {FEED_AMPS:g} {FEED_HZ[1]:g})"]
+               f"iinjn xdut.gm_n 0 sin(0 {FEED_AMPS:g} {FEED_HZ[1]:g})",
+               f"iloadp xdut.ifl_p 0 sin(0 {LOAD_AMPS:g} {LOAD_HZ:g})",
+               f"iloadn xdut.ifl_n 0 sin(0 {-LOAD_AMPS:g} {LOAD_HZ:g})"]
     if deck.count("\n.tran ") != 1:
         raise sim.SimulationError("the two-tone deck has no single .tran line")
     deck = deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
     sim.run(deck, folder, "feed")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
+
     # A sine source's phasor is -j times its amplitude
-    return tuple(tones.phasor(wave["time"], wave["ifd"], frequency, START, WINDOW) / (-1j * FEED_AMPS)
-                 for frequency in FEED_HZ)
+    feed_p, feed_n = (tones.phasor(wave["time"], wave["ifd"], frequency, START, WINDOW) / (-1j * FEED_AMPS)
+                      for frequency in FEED_HZ)
+    load = tones.phasor(wave["time"], wave["ifd"], LOAD_HZ, START, WINDOW) / (-2j * LOAD_AMPS)
+    return feed_p, feed_n, load
 
 
 # THE MODEL AT ONE CONDITION
@@ -221,3 +233,92 @@ def mixer_model(header_text, netlist, folder, pin):
     emf = model.emf_per_tone(pin)
     responses = {code: gm.response(emf) for code, gm in gms.items()}
     return gms, responses, model.BackEnd.calibrate(measured, responses[0]), measured
+
+
+# QUAD COMMUTATION UNDER MISMATCH
+
+PAIRS = ("gm_p", "gm_n")
+TAIL_STEP = 400e-6  # A of DC test current at each Gm drain, near the two-tone peak per side
+SHORT_STOP = "9n"
+SHORT_WINDOW = 4e-9  # nine LO periods
+
+
+def switch_fingers(netlist):
+    """Quad fingers as {(gm node, IF node): [ngspice paths]}, dummies left out."""
+    groups = {}
+    for name, kind, (drain, gate, source, _) in sim.mos_devices(netlist, "mixer_quad"):
+        if drain == source or gate not in ("qp", "qn"):
+            continue
+        ends = {drain, source}
+        pair = next((node for node in PAIRS if node in ends), None)
+        side = next((node for node in ("ifl_p", "ifl_n") if node in ends), None)
+        if pair is None or side is None:
+            raise sim.SimulationError(f"switch {name} joins {drain} and {source}")
+        groups.setdefault((pair, side), []).append(f"@n.xdut.xquad.{name}.n{kind}")
+    if sorted(groups) != sorted((pair, side) for pair in PAIRS for side in ("ifl_p", "ifl_n")):
+        raise sim.SimulationError(f"{netlist}: the quad has no four switch groups")
+    return groups
+
+
+def pair_offsets(header_text, netlist, folder, code=8):
+    """Each pair's input offset at the LO crossing (LO at its mean), in volts.
+
+    The offset is the differential gate voltage that would balance the pair's two
+    switches: their current difference over the mean of their transconductances.
+    The sign is that of the switch on IFL_P.
+    """
+    groups = switch_fingers(netlist)
+    deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, stop=SHORT_STOP, power=False)
+    lines = ["op"] + [f"print {path}[ids] {path}[gm]" for paths in groups.values() for path in paths]
+    return read_pair_offsets(sim.run(sim.with_control(deck, lines), folder, "op"), groups)
+
+
+def read_pair_offsets(log, groups):
+    """Offsets from an operating-point log that prints every finger's ids and gm."""
+    result = {}
+    for pair in PAIRS:
+        total = {}
+        for side in ("ifl_p", "ifl_n"):
+            for quantity in ("ids", "gm"):
+                total[(side, quantity)] = sum(sim.measured(log, f"{path}[{quantity}]") for path in groups[(pair, side)])
+        result[pair] = model.pair_offset(total[("ifl_p", "ids")], total[("ifl_n", "ids")],
+                                         total[("ifl_p", "gm")], total[("ifl_n", "gm")])
+    return result
+
+
+def commutation(header_text, netlist, folder, code=8, step=TAIL_STEP):
+    """Each pair's DC output against its tail current, with the LO running and RF quiet.
+
+    Three short runs sink -step, 0 and +step of extra DC current at both Gm drains.
+    Returns ({pair: model.Commutation}, LO slope at the quad gates' crossings in V/s).
+    """
+    folder = Path(folder)
+    groups = switch_fingers(netlist)
+    outputs = {pair: [] for pair in PAIRS}
+    tails = {pair: [] for pair in PAIRS}
+    slope = None
+    for index, extra in enumerate((-step, 0.0, step)):
+        deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, stop=SHORT_STOP, power=False)
+        sources = [f"itailp xdut.gm_p 0 dc {extra:.6g}", f"itailn xdut.gm_n 0 dc {extra:.6g}"]
+        if deck.count("\n.tran ") != 1:
+            raise sim.SimulationError("the two-tone deck has no single .tran line")
+        deck = deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
+        paths = [path for group in groups.values() for path in group]
+        lines = ["save " + " ".join(f"{path}[ids]" for path in paths) + " v(xdut.xquad.qp) v(xdut.xquad.qn)", "run"]
+        for (pair, side), group in groups.items():
+            lines.append(f"let {pair}_{side} = " + " + ".join(f"{path}[ids]" for path in group))
+        lines += ["let lo = v(xdut.xquad.qp) - v(xdut.xquad.qn)",
+                  "linearize " + " ".join(f"{pair}_{side}" for pair, side in groups) + " lo",
+                  "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                  "wrdata wave.txt " + " ".join(f"{pair}_{side}" for pair, side in groups) + " lo"]
+        run_folder = folder / f"tail{index}"
+        sim.run(sim.with_control(deck, lines), run_folder, "tail")
+        wave = tones.read_waveform(run_folder / "wave.txt")
+        for pair in PAIRS:
+            outputs[pair].append(tones.phasor(wave["time"], wave[f"{pair}_ifl_p"] - wave[f"{pair}_ifl_n"], 0,
+                                              START, SHORT_WINDOW).real)
+            tails[pair].append(tones.phasor(wave["time"], wave[f"{pair}_ifl_p"] + wave[f"{pair}_ifl_n"], 0,
+                                            START, SHORT_WINDOW).real)
+        if extra == 0.0:
+            slope = model.crossing_slope(wave["time"], wave["lo"], START, SHORT_WINDOW)
+    return {pair: model.Commutation(tails=tuple(tails[pair]), outputs=tuple(outputs[pair])) for pair in PAIRS}, slope

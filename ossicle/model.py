@@ -131,8 +131,10 @@ class Transconductor:
         differential = bins(drain["p"] - drain["n"])
         ratio_low, ratio_high = tones.im3_ratios(differential["low"], differential["high"],
                                                  differential["im3_low"], differential["im3_high"])
+        half = {side: bins(drain[side]) for side in SIDES}
         return Response(fundamental=differential["low"], ratio_low=ratio_low, ratio_high=ratio_high,
-                        im2_p=bins(drain["p"])["im2"], im2_n=bins(drain["n"])["im2"])
+                        im2_p=half["p"]["im2"], im2_n=half["n"]["im2"],
+                        tones_p=(half["p"]["low"], half["p"]["high"]), tones_n=(half["n"]["low"], half["n"]["high"]))
 
     def derivatives(self):
         return {key: curve.derivatives() for key, curve in self.curves.items()}
@@ -145,6 +147,8 @@ class Response:
     ratio_high: complex
     im2_p: complex  # each half's drain current at the difference frequency, A
     im2_n: complex
+    tones_p: tuple = None  # each half's drain current at the two tones, A
+    tones_n: tuple = None
 
 
 # FIGURES
@@ -209,17 +213,118 @@ class BackEnd:
         return (max(abs(low), abs(high)) * abs(response.fundamental) * self.conversion) ** 2 / 2
 
 
-def iip2_dbm(pin_dbm, response, backend, feed_p, feed_n):
-    """IIP2 from the halves' difference-frequency currents through the quad's feedthrough.
+def iip2_dbm(pin_dbm, response, backend, feed_p, feed_n, quad=None):
+    """IIP2 from the transconductor's difference-frequency currents and the quad's own IM2.
 
     feed_p and feed_n are IF volts per ampere of low-frequency current sunk at GM_P
-    and GM_N; mismatch in the switches and loads sets them.
+    and GM_N; mismatch in the switches and loads sets them. quad, where given, is the
+    QuadIM2 of the same sample, whose IF product adds to theirs as a phasor.
     """
-    product = abs(feed_p * response.im2_p + feed_n * response.im2_n)
+    product = feed_p * response.im2_p + feed_n * response.im2_n
+    if quad is not None:
+        product += quad.if_volts(response)
     fundamental = backend.conversion * abs(response.fundamental)
-    if not product > 0:
+    if not abs(product) > 0:
         raise ValueError("no IM2 in the model")
-    return pin_dbm + 20 * math.log10(fundamental / product)
+    return pin_dbm + 20 * math.log10(fundamental / abs(product))
+
+
+def iip2_error_db(model_dbm, transistor_dbm):
+    """Distance of the model's IIP2 from the transistors', either side."""
+    if not _finite(model_dbm, transistor_dbm):
+        raise ValueError(f"IIP2 figures {model_dbm!r} and {transistor_dbm!r} must be finite")
+    return abs(float(model_dbm) - float(transistor_dbm))
+
+
+# QUAD'S OWN IM2
+
+def _finite(*values):
+    return all(math.isfinite(complex(value).real) and math.isfinite(complex(value).imag) for value in values)
+
+
+def pair_offset(current_p, current_n, gm_p, gm_n):
+    """Differential gate voltage that balances a switch pair, from its two halves at the crossing.
+
+    current_p and gm_p belong to the switch on IFL_P. A positive offset means that
+    switch carries more, so the pair commutes late towards IFL_N.
+    """
+    if not _finite(current_p, current_n, gm_p, gm_n) or not (current_p > 0 and current_n > 0):
+        raise ValueError(f"switch currents {current_p!r}, {current_n!r} must be positive")
+    if not (gm_p > 0 and gm_n > 0):
+        raise ValueError(f"switch transconductances {gm_p!r}, {gm_n!r} must be positive")
+    return (current_p - current_n) / ((gm_p + gm_n) / 2)
+
+
+def crossing_slope(time, lo, start, window):
+    """Mean |d(LO)/dt| at the zero crossings of the differential LO at the quad gates, V/s."""
+    time = np.asarray(time, dtype=float)
+    lo = np.asarray(lo, dtype=float)
+    if time.shape != lo.shape or time.size < 3 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(lo))):
+        raise ValueError("LO waveform must be finite and as long as its time axis")
+    inside = (time >= start) & (time <= start + window)
+    t, v = time[inside], lo[inside]
+    edges = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)[0]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} LO crossings in the window, at least 2 needed")
+    slopes = np.abs((v[edges + 1] - v[edges]) / (t[edges + 1] - t[edges]))
+    return float(np.mean(slopes))
+
+
+def duty_error(offset, slope, lo_hz):
+    """Mean of a pair's switching function: each crossing moves by offset/slope, twice a period."""
+    if not (slope > 0 and lo_hz > 0) or not _finite(offset):
+        raise ValueError("duty error needs a finite offset and positive slope and LO frequency")
+    return 4 * offset / slope * lo_hz
+
+
+@dataclass
+class Commutation:
+    """DC output of one switch pair (IFL_P side less IFL_N side) against its tail current.
+
+    Three points, LO running and RF quiet. The slope is the pair's linear
+    feedthrough of tail current and the curvature its own second-order term.
+    """
+    tails: tuple  # A, rising
+    outputs: tuple  # A
+
+    def __post_init__(self):
+        tails = [float(value) for value in self.tails]
+        outputs = [float(value) for value in self.outputs]
+        if len(tails) != 3 or len(outputs) != 3:
+            raise ValueError(f"three tail currents and outputs needed, got {len(tails)} and {len(outputs)}")
+        if not _finite(*tails, *outputs):
+            raise ValueError("non-finite commutation point")
+        if not tails[0] < tails[1] < tails[2]:
+            raise ValueError(f"tail currents {tails} do not rise")
+        self.tails, self.outputs = tuple(tails), tuple(outputs)
+
+    def curvature(self):
+        """d2(output)/d(tail)2 through the three points, 1/A."""
+        (x0, x1, x2), (y0, y1, y2) = self.tails, self.outputs
+        return 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+
+    def im2(self, low, high):
+        """Output at the difference frequency from tail tones low and high (phasors, A).
+
+        The tail level moves as the square of the two tones, whose difference term
+        has the phasor conj(low) * high.
+        """
+        return self.curvature() / 2 * np.conj(low) * high
+
+
+@dataclass
+class QuadIM2:
+    """The quad's own IM2 at the IF: each pair's curvature times its own tail's tones."""
+    pairs: dict  # {"p": Commutation of the pair on GM_P, "n": the pair on GM_N}
+    load: complex  # IF volts per ampere of differential quad output at the difference frequency
+
+    def current(self, response):
+        if response.tones_p is None or response.tones_n is None:
+            raise ValueError("the response carries no tone phasors per half")
+        return self.pairs["p"].im2(*response.tones_p) + self.pairs["n"].im2(*response.tones_n)
+
+    def if_volts(self, response):
+        return self.load * self.current(response)
 
 
 # NOISE ESTIMATE

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ossicle import model, tones
+from ossicle import characterize, model, tones
 
 CASES = Path(__file__).resolve().parent / "cases"
 PIN = -20.0
@@ -222,6 +222,157 @@ def test_iip2_without_feedthrough_fails():
     with pytest.raises(ValueError):
         model.iip2_dbm(PIN, response(1e-3), backend(0), 0, 0)
 
+
+
+# QUAD'S OWN IM2
+
+OP_LOG = CASES / "quad_op.log"
+OP_FINGERS = {(pair, side): [f"@n.xdut.xquad.x{index}.nsg13_lv_nmos" for index in indices]
+              for (pair, side), indices in {("gm_p", "ifl_p"): (1, 2), ("gm_p", "ifl_n"): (3, 4),
+                                            ("gm_n", "ifl_p"): (5, 6), ("gm_n", "ifl_n"): (7, 8)}.items()}
+
+
+def test_pair_offset_known_answer():
+    assert model.pair_offset(0.74e-3, 0.73e-3, 7.7e-3, 7.6e-3) == pytest.approx(0.01e-3 / 7.65e-3, rel=1e-12)
+
+
+def test_pair_offset_sign_follows_the_stronger_switch():
+    assert model.pair_offset(0.73e-3, 0.74e-3, 7.6e-3, 7.7e-3) == pytest.approx(-0.01e-3 / 7.65e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(0.7e-3, -0.7e-3, 7e-3, 7e-3), (0.7e-3, 0.7e-3, 0, 7e-3),
+                                    (math.nan, 0.7e-3, 7e-3, 7e-3), (0.7e-3, 0.7e-3, 7e-3, math.inf)])
+def test_pair_offset_of_bad_point_fails(values):
+    with pytest.raises(ValueError):
+        model.pair_offset(*values)
+
+
+def test_offsets_read_from_operating_point():
+    offsets = characterize.read_pair_offsets(OP_LOG.read_text(), OP_FINGERS)
+    assert offsets["gm_p"] == pytest.approx(1e-5 / 7.65e-3, rel=1e-9)
+    assert offsets["gm_n"] == pytest.approx(-2e-5 / 7.6e-3, rel=1e-9)
+
+
+def test_garbled_operating_point_fails():
+    with pytest.raises(ValueError):
+        characterize.read_pair_offsets((CASES / "quad_op_garbled.log").read_text(), OP_FINGERS)
+
+
+def test_operating_point_without_a_finger_fails():
+    text = "\n".join(line for line in OP_LOG.read_text().split("\n") if ".x7." not in line)
+    with pytest.raises(characterize.sim.SimulationError):
+        characterize.read_pair_offsets(text, OP_FINGERS)
+
+
+def test_switch_fingers_grouped_by_nets_without_dummies():
+    groups = characterize.switch_fingers(CASES / "quad_fingers.spice")
+    assert {key: len(paths) for key, paths in groups.items()} == {
+        ("gm_p", "ifl_p"): 2, ("gm_p", "ifl_n"): 2, ("gm_n", "ifl_p"): 2, ("gm_n", "ifl_n"): 2}
+    assert "@n.xdut.xquad.x2.nsg13_lv_nmos" in groups[("gm_p", "ifl_p")]
+
+
+def test_quad_without_a_switch_group_fails(tmp_path):
+    path = tmp_path / "quad.spice"
+    path.write_text("\n".join(line for line in (CASES / "quad_fingers.spice").read_text().split("\n")
+                              if not line.startswith(("X7", "X8"))))
+    with pytest.raises(characterize.sim.SimulationError):
+        characterize.switch_fingers(path)
+
+
+def test_crossing_slope_of_a_sine():
+    time = np.linspace(0, 4e-9, 40001)
+    lo = 0.8 * np.sin(2 * np.pi * 2.25e9 * time + 0.3)
+    assert model.crossing_slope(time, lo, 0.5e-9, 3e-9) == pytest.approx(2 * np.pi * 2.25e9 * 0.8, rel=1e-4)
+
+
+def test_crossing_slope_without_crossings_fails():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError, match="crossings"):
+        model.crossing_slope(time, 0.1 + 0 * time, 0, 4e-9)
+
+
+def test_duty_error_known_answer():
+    assert model.duty_error(1e-3, 2e10, 2.25e9) == pytest.approx(4.5e-4, rel=1e-12)
+    assert model.duty_error(-1e-3, 2e10, 2.25e9) == pytest.approx(-4.5e-4, rel=1e-12)
+
+
+def quadratic(tails, offset=3e-6, slope=2e-3, curvature=-15.0):
+    return model.Commutation(tails=tails, outputs=[offset + slope * x + curvature / 2 * x ** 2 for x in tails])
+
+
+@pytest.mark.parametrize("curvature", [-15.0, 7.5])
+def test_commutation_curvature_with_unequal_steps(curvature):
+    assert quadratic((1.33e-3, 1.65e-3, 1.94e-3), curvature=curvature).curvature() == pytest.approx(curvature, rel=1e-6)
+
+
+def test_commutation_im2_known_answer():
+    pair = quadratic((1.3e-3, 1.6e-3, 1.9e-3), curvature=-10.0)
+    low, high = 3e-4 * np.exp(0.2j), 2e-4 * np.exp(-0.5j)
+    assert pair.im2(low, high) == pytest.approx(-5.0 * 3e-4 * 2e-4 * np.exp(-0.7j), rel=1e-6)
+
+
+@pytest.mark.parametrize("tails, outputs", [((1e-3, 1e-3, 2e-3), (0, 0, 0)), ((2e-3, 1.5e-3, 1e-3), (0, 0, 0)),
+                                            ((1e-3, 1.5e-3), (0, 0)), ((1e-3, 1.5e-3, 2e-3), (0, math.nan, 0)),
+                                            ((1e-3, 1.5e-3, 2e-3), (0, "x", 0))])
+def test_bad_commutation_fails(tails, outputs):
+    with pytest.raises(ValueError):
+        model.Commutation(tails=tails, outputs=outputs)
+
+
+def tone_response(low=3e-4, high=3e-4, im2=1e-5):
+    return model.Response(fundamental=2 * low, ratio_low=0, ratio_high=0, im2_p=im2, im2_n=im2,
+                          tones_p=(low, high), tones_n=(-low, -high))
+
+
+def test_quad_pairs_add_with_their_own_signs():
+    """Opposite curvatures cancel; equal ones add, since each tail's tones square alike."""
+    p = quadratic((1.3e-3, 1.6e-3, 1.9e-3), curvature=-10.0)
+    response = tone_response()
+    cancelled = model.QuadIM2(pairs={"p": p, "n": quadratic((1.3e-3, 1.6e-3, 1.9e-3), curvature=10.0)}, load=200.0)
+    added = model.QuadIM2(pairs={"p": p, "n": p}, load=200.0)
+    assert abs(cancelled.current(response)) < 1e-18
+    assert added.if_volts(response) == pytest.approx(200.0 * -10.0 * 9e-8, rel=1e-6)
+
+
+def test_quad_needs_tone_phasors():
+    p = quadratic((1.3e-3, 1.6e-3, 1.9e-3))
+    with pytest.raises(ValueError, match="tone"):
+        model.QuadIM2(pairs={"p": p, "n": p}, load=200.0).current(response(1e-3))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_iip2_adds_the_quad_term_as_a_phasor(sign):
+    """The transconductor's term through the feedthrough and the quad's own, with either sign."""
+    pair = quadratic((1.3e-3, 1.6e-3, 1.9e-3), curvature=sign * 1.0)
+    quad = model.QuadIM2(pairs={"p": pair, "n": pair}, load=200.0)
+    result = tone_response(im2=1e-5)
+    back = model.BackEnd(ratio_low=0, ratio_high=0, fundamental=6e-4, conversion=250.0)
+    quad_volts = 200.0 * sign * 9e-8
+    feed_volts = 2.0 * 1e-5 + (-1.0) * 1e-5
+    expected = PIN + 20 * math.log10(250.0 * 6e-4 / abs(feed_volts + quad_volts))
+    assert model.iip2_dbm(PIN, result, back, 2.0, -1.0, quad=quad) == pytest.approx(expected, abs=1e-9)
+    assert model.iip2_dbm(PIN, result, back, 2.0, -1.0) == pytest.approx(
+        PIN + 20 * math.log10(250.0 * 6e-4 / abs(feed_volts)), abs=1e-9)
+
+
+def test_response_gives_each_half_its_tones(tmp_path):
+    result = stage(tmp_path).response(model.emf_per_tone(PIN))
+    gate = TRANSFER * model.emf_per_tone(PIN)
+    for tone in result.tones_p:
+        assert abs(tone) == pytest.approx(GM1 * gate, rel=5e-3)  # gm3 compresses it slightly
+    for tone_p, tone_n in zip(result.tones_p, result.tones_n):
+        assert tone_n == pytest.approx(-tone_p, rel=1e-6)
+
+
+@pytest.mark.parametrize("model_dbm, transistor_dbm", [(55.0, 51.0), (51.0, 55.0)])
+def test_iip2_error_either_side(model_dbm, transistor_dbm):
+    assert model.iip2_error_db(model_dbm, transistor_dbm) == pytest.approx(4.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_iip2_error_of_bad_figure_fails(value):
+    with pytest.raises(ValueError):
+        model.iip2_error_db(value, 50.0)
 
 # NOISE ESTIMATE
 
