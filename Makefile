@@ -74,11 +74,10 @@ plot: deps layout
 plots: deps
 	python3 doc/plots.py build doc
 
-# Two-tone IIP2 of the whole mixer and the model's IIP2 over the same 10 fixed-seed mismatch
-# samples at tt, on the schematic
-iip2-mismatch: deps netlists
-	signoff sim signoff/mixer.toml twotone --corner tt --samples 10 --schematic --out build/signoff/iip2.twotone
-	signoff sim signoff/mixer.toml model --corner tt --samples 10 --schematic --out build/signoff/iip2.model
+# Two-tone IIP2 of the extracted core and the model's IIP2 on each of 10 fixed-seed mismatch
+# samples at tt, two samples at a time
+iip2-mismatch: deps netlists layout
+	signoff sim signoff/mixer.toml iip2 --corner tt --samples 10 -j 2 --out build/signoff/iip2.mismatch
 
 clean:
 	rm -rf build

@@ -80,24 +80,121 @@ condition, each with its own code-0 run.
 IIP2 under mismatch
 -------------------
 
-On a mismatch sample the halves' curves differ, and each half's current at the tones'
-difference frequency (50 MHz) is taken from its own curve. That current reaches the IF only
-through the mismatch of the switches and loads. A run of the whole mixer with the LO running,
-RF quiet and test currents of 200 uA sunk at GM_P (100 MHz) and GM_N (150 MHz) measures that
-path as IF volts per ampere of each drain (:math:`T_p`, :math:`T_n`). Then
+On a mismatch sample the IF product at the tones' difference frequency (50 MHz) has two sources,
+and the model adds them as phasors:
 
 .. math::
 
-   IIP2 = P_{in} + 20 \log_{10}
-   \frac{G\,|F_1|}{|T_p\, I_{2,p} + T_n\, I_{2,n}|}
+   V_2 = T_p\, I_{2,p} + T_n\, I_{2,n}
+       + Z_L \sum_{k \in \{p, n\}} \tfrac{1}{2}\, O_k''\, A_k^{*} B_k, \qquad
+   IIP2 = P_{in} + 20 \log_{10} \frac{G\,|F_1|}{|V_2|}
 
-where *G* is the conversion from the code-0 run. The test frequencies are chosen so that no
-product below fourth order of the two test currents lands on either of them. The two paths are
-therefore taken at 100 and 150 MHz and not at 50 MHz, and the IF pole (0.71 GHz or more) moves
-their phase by a few degrees and their size by about 0.2 dB between those frequencies. IM2 made inside
-the quad from the RF itself (the RF at the switches' common source moving the commutation
-instants of offset switches) is not in the model. The bench prints IIP2 only on mismatch
-samples. The layout's own balance is judged by layout_iip2 on transistors.
+The first two terms are the transconductor's own. Each half's current at 50 MHz
+(:math:`I_{2,p}`, :math:`I_{2,n}`) is taken from its own swept curve, and it reaches the IF only
+through the mismatch of the switches and loads. A run of the whole mixer with the LO running, RF
+quiet and test currents of 200 uA sunk at GM_P (100 MHz) and GM_N (150 MHz) measures that path as
+IF volts per ampere of each drain (:math:`T_p`, :math:`T_n`). The test frequencies are chosen so
+that no product below fourth order of the two test currents lands on either of them, and the IF
+pole (0.71 GHz or more) moves the paths by about 0.2 dB between 50 and 150 MHz.
+
+The sum is the quad's own IM2. Each switch pair commutes its tail current, and with the LO
+running its DC output :math:`O_k` (the current drawn from IFL_P less that from IFL_N) depends on
+the tail current :math:`I_k`. A balanced pair gives no DC output at any tail current. An offset
+between its switches gives one, and the curvature :math:`O_k'' = d^2 O_k / d I_k^2` turns the
+square of the tail's two tones into a 50 MHz output. :math:`A_k` and :math:`B_k` are that half's
+drain-current phasors at 2.50 and 2.55 GHz from the model's transconductor, and
+:math:`A_k^{*} B_k` is the difference term of their square. The curvature comes from three
+short runs (9 ns, a 4 ns window of nine LO periods) with the LO running, RF quiet and DC test
+currents of -400, 0 and +400 uA sunk at both Gm drains. The switches' own currents, summed over
+their fingers, give the tail and the output of each pair, so the tail moves by about ±300 uA
+(the transconductor's output conductance takes the rest) and the three points are fitted as
+measured. :math:`Z_L` is the IF voltage per ampere of differential current at the quad's output
+at 50 MHz, from a 10 uA test current at IFL_P and IFL_N in the feedthrough run (about 206 ohm at
+tt).
+
+*G* is the conversion from drain current to IF volts. The model bench takes it from its code-0
+two-tone run, and the iip2 bench from a one-tone run at -30 dBm and code 8 (the same 9 ns
+length), so that neither uses the IM2 of a two-tone run.
+
+The curvature is large because the switches nearly stop conducting at every LO crossing. In a
+two-tone run of the extracted core at tt, with no mismatch and on samples 1 and 2 (scratch
+copies saving every switch finger's current), each pair carries 0.35 to 0.41 mA at its
+crossing instants against 1.61 to 1.66 mA on average, while the common-source node falls at
+about 5 V/ns and its capacitance (about 200 fF per side by that slope) supplies the
+transconductor instead. How much of the tail current the switches
+see at the crossing depends strongly on the tail current itself, so any imbalance of the pair
+there gives a second-order output.
+
+Each pair's input offset (current difference over the mean transconductance of its two switches,
+at an operating point with the LO at its mean) and the duty error it would give by moving the
+crossings, :math:`4 V_{os} f_{LO} / S` with the LO slope *S* at the quad gates (21.6 to
+21.9 V/ns at tt), are printed beside the model. They are not used in it, because the offset
+alone does not predict the curvature. Over the 4 samples of the iip2 bench the sum of the two
+pairs' curvatures follows the sum of their offsets in sign in three samples and not in the
+fourth, so other mismatch (the loads, the switches' capacitances) acts at the crossing too.
+
+Which term dominates
+~~~~~~~~~~~~~~~~~~~~
+
+The iip2 bench prints each term at the IF on its own. In the run below (``signoff sim
+signoff/mixer.toml iip2 --corner tt -j 2``, extracted core, 25 December 2026) the quad's own term
+is 10 to 19 dB above the transconductor's in every sample, and the model without it reads
+5 to 17 dB above the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Transconductor's term
+     - Quad's own term
+     - Model without the quad
+     - Model
+     - Transistors
+     - Error
+   * - 1
+     - 4.16 uV
+     - 21.5 uV
+     - +65.6 dBm
+     - +52.6 dBm
+     - +51.9 dBm
+     - 0.67 dB
+   * - 2
+     - 7.02 uV
+     - 43.5 uV
+     - +61.2 dBm
+     - +46.8 dBm
+     - +45.6 dBm
+     - 1.26 dB
+   * - 3
+     - 7.16 uV
+     - 63.3 uV
+     - +61.1 dBm
+     - +43.2 dBm
+     - +44.0 dBm
+     - 0.79 dB
+   * - 4
+     - 11.3 uV
+     - 34.8 uV
+     - +56.9 dBm
+     - +50.6 dBm
+     - +52.0 dBm
+     - 1.40 dB
+
+Two diagnostic runs on sample 1 (scratch copies, not in the product) complete the picture:
+
+- The transconductor's current at 50 MHz in the two-tone run, summed over the Gm devices, is
+  6.8 uA per side, against 15.7 uA from the drains-held curves. The model's transconductor term
+  therefore reads about 7 dB high, which hardly moves the total while the quad's term is 10 dB
+  or more above it.
+- An ideal 100 fF added from each Gm drain to ground raised the pairs' curvatures from -15.7
+  and +14.1 to -25.4 and +24.1 per ampere, but their sum, which sets the IF product, moved from
+  -1.5 to -1.3 per ampere. The two-tone IIP2 moved from +51.9 to +52.1 dBm while the gain fell
+  from 4.72 to 3.42 dB. The common-source capacitance sets how hard the switches are starved at
+  the crossing, but the part that reaches the IF follows the pairs' imbalance, not the
+  capacitance.
+
+The bench prints IIP2 only on mismatch samples and fails on a header without mismatch models.
+The layout's own balance is judged by layout_iip2 on transistors.
 
 Noise estimate
 --------------
@@ -163,11 +260,10 @@ On transistors the same three readings bend the other way, so the procedure fall
 least of them and returns code 4. Both choices land within 0.15 dB of the best code, since the
 back end holds IIP3 nearly flat from code 1 to 15.
 
-Under mismatch the model's IIP2 reads 6 to 31 dB above the two-tone IIP2 of the transistors in
-9 of 10 samples on the schematic (note "Corners, crossings and mismatch"). The halves'
-second-order currents and their linear feedthrough do not set the transistors' IM2 in those
-samples, so the model's IIP2 is optimistic there and does not rank the samples as the
-transistors do.
+Under mismatch the project row iip2_model_error compares the model's IIP2 with the two-tone
+IIP2 of the extracted core on the same 4 samples at tt, at most 6 dB with an aim of 3 dB. It
+reads 0.67 to 1.40 dB (section IIP2 under mismatch). Before the quad's own term was taken in,
+the model read 6 to 31 dB above the transistors in 9 of 10 samples on the schematic.
 
 Cost
 ----
@@ -175,4 +271,5 @@ Cost
 At each condition the model takes one operating point of the whole mixer, one DC run of 32
 sweeps of 121 points and one AC run of 16 points, about 20 s together on the extracted core,
 besides the code-0 two-tone run (about 90 s). The feedthrough run on mismatch samples is a
-further two-tone-length transient.
+further two-tone-length transient, and the commutation curves take three 9 ns transients. On
+the extracted core the iip2 bench takes about 4.7 minutes a sample, one run at a time.
