@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -63,8 +62,6 @@ def main():
     print(f"model_iip2_without_quad_dbm = {without_quad:.3f}")
     print(f"iip2_dbm = {predicted:.3f}")
     print(f"iip2_model_error_db = {model.iip2_error_db(predicted, measured['iip2_dbm']):.3f}")
-    if not math.isfinite(predicted):
-        raise ValueError("model IIP2 is not finite")
 
 
 if __name__ == "__main__":

@@ -154,9 +154,10 @@ Mismatch
 
 The project row dac_monotonic_mismatch holds the DAC monotonic, with mixer_bias, over 10
 fixed-seed samples at tt, and reads 1 in every sample (signoff run, 25 December 2026).
-iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` runs the
-two-tone bench and the model's bench over the same 10 fixed-seed samples at tt on the
-schematic (25 December 2026). Both columns of IIP2 are at code 8, the two-tone bench's code.
+iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` runs the iip2
+bench on the same 10 fixed-seed samples at tt: the two-tone IIP2 of the extracted core at code 8
+and the model's IIP2 of the same sample, with the quad's own term (note "Error and noise model").
+The run of 25 December 2026 took 22.5 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -164,77 +165,69 @@ schematic (25 December 2026). Both columns of IIP2 are at code 8, the two-tone b
    * - Sample
      - IIP2, transistors
      - IIP2, model
-     - Model less transistors
-     - IIP3, transistors
-     - Gain
+     - Error
+     - Model without the quad's term
    * - 1
-     - +46.9 dBm
-     - +54.3 dBm
-     - +7.4 dB
-     - +3.42 dBm
-     - 5.12 dB
-   * - 2
-     - +54.7 dBm
-     - +60.9 dBm
-     - +6.2 dB
-     - +3.35 dBm
-     - 5.28 dB
-   * - 3
-     - +56.0 dBm
-     - +62.2 dBm
-     - +6.2 dB
-     - +3.00 dBm
-     - 5.23 dB
-   * - 4
-     - +52.6 dBm
-     - +61.4 dBm
-     - +8.8 dB
-     - +2.88 dBm
-     - 5.10 dB
-   * - 5
-     - +36.1 dBm
-     - +67.1 dBm
-     - +31.0 dB
-     - +2.83 dBm
-     - 5.08 dB
-   * - 6
-     - +55.0 dBm
      - +51.9 dBm
-     - -3.1 dB
-     - +3.17 dBm
-     - 5.35 dB
+     - +52.6 dBm
+     - 0.67 dB
+     - +65.6 dBm
+   * - 2
+     - +45.6 dBm
+     - +46.8 dBm
+     - 1.26 dB
+     - +61.2 dBm
+   * - 3
+     - +44.0 dBm
+     - +43.2 dBm
+     - 0.79 dB
+     - +61.1 dBm
+   * - 4
+     - +52.0 dBm
+     - +50.6 dBm
+     - 1.40 dB
+     - +56.9 dBm
+   * - 5
+     - +45.8 dBm
+     - +55.2 dBm
+     - 9.38 dB
+     - +60.4 dBm
+   * - 6
+     - +45.9 dBm
+     - +47.1 dBm
+     - 1.11 dB
+     - +60.6 dBm
    * - 7
-     - +51.7 dBm
-     - +66.9 dBm
-     - +15.2 dB
-     - +3.35 dBm
-     - 5.27 dB
+     - +41.8 dBm
+     - +42.0 dBm
+     - 0.20 dB
+     - +64.3 dBm
    * - 8
-     - +49.6 dBm
-     - +66.0 dBm
-     - +16.4 dB
-     - +3.19 dBm
-     - 5.33 dB
+     - +71.3 dBm
+     - +64.6 dBm
+     - 6.66 dB
+     - +66.8 dBm
    * - 9
-     - +40.1 dBm
-     - +63.5 dBm
-     - +23.4 dB
-     - +3.06 dBm
-     - 5.18 dB
+     - +46.3 dBm
+     - +45.1 dBm
+     - 1.13 dB
+     - +59.3 dBm
    * - 10
-     - +43.8 dBm
-     - +58.2 dBm
-     - +14.4 dB
-     - +3.09 dBm
-     - 5.23 dB
+     - +53.8 dBm
+     - +57.1 dBm
+     - 3.23 dB
+     - +59.3 dBm
 
-With no mismatch the two-tone run reads +74.4 dBm. The least sample on transistors, +36.1 dBm,
-is 1 dB above the stretch row's 35 dBm.
+With no mismatch the extracted core reads +72.1 dBm. The least sample on transistors, +41.8 dBm,
+is 6.8 dB above the stretch row's 35 dBm.
 
-The model reads 6 to 31 dB above the transistors in nine samples, and 3.1 dB below in sample 6,
-and the two do not rank the samples alike. The model holds the halves' second-order currents
-and the quad's and loads' linear feedthrough of them, so in most samples the IM2 that sets the
-transistors' IIP2 is made elsewhere. We have not isolated it. One term that the model does not
-take in is IM2 made in the quad itself, where the RF at the switches' common source moves the
-commutation instants of switches with offset (note "Error and noise model"). The stretch row iip2_model is the
-model's figure, and the transistors' least sample stands beside it in the datasheet.
+The model is within 1.4 dB of the transistors in 7 of the 10 samples and ranks the samples
+nearly as they do. It misses by 3.2, 6.7 and 9.4 dB in samples 10, 8 and 5, where the two pairs'
+commutation curvatures cancel (their sums are +0.23, +0.32 and -0.54 per ampere, against 1.5 to
+6.1 per ampere in magnitude in the others). There the model is left with the transconductor's
+term, which reads about 7 dB high, and with whatever the DC test currents cannot show. A
+dependence of the pair's output on how fast the tail current moves through the crossing would
+be such a term, and we have not measured it. In sample 5 the transistors keep their IM2 and the
+model reads high, and in sample 8 the transistors have almost none and the model reads low. The
+project row iip2_model_error takes samples 1 to 4, where it reads 0.67 to 1.40 dB, so it does
+not see these three samples.

@@ -221,11 +221,19 @@ model 0.03 dB from the transistors.
 Model IIP2 misses the term that sets the transistors'
 -----------------------------------------------------
 
-Over the 10 mismatch samples of ``make iip2-mismatch`` (schematic, code 8) the model's IIP2
-reads 6 to 31 dB above the two-tone IIP2 of the transistors in nine samples and 3.1 dB below
-in one. The model holds the transconductor halves' second-order currents, from their own
-swept curves, and the measured linear feedthrough of the quad, loads and followers. The rest
-of the transistors' IM2 is made elsewhere, and we have not isolated it. IM2 made in the quad
-from the RF at the switches' common source, with offset switches, is a term the model does
-not take in. The stretch row iip2_model stays the model's figure, and the transistors' least
-sample (+36.1 dBm) is shown beside it.
+Over the 10 mismatch samples of the first ``make iip2-mismatch`` (schematic, code 8) the
+model's IIP2 read 6 to 31 dB above the two-tone IIP2 of the transistors in nine samples and
+3.1 dB below in one. The model held the transconductor halves' second-order currents, from their own
+swept curves, and the measured linear feedthrough of the quad, loads and followers.
+
+Scratch runs of the extracted core that saved every switch finger's current found the missing
+term in the quad itself. At each LO crossing the switches carry about a quarter of the tail
+current, because the common-source node slews down and its capacitance feeds the
+transconductor, so the DC output of a pair with any imbalance bends with its tail current. The
+model now takes each pair's curvature from three short runs with the LO running and DC test
+currents at the Gm drains, and adds its IF product to the transconductor's (note "Error and
+noise model"). On the 4 samples of the iip2 bench (extracted core, tt, 25 December 2026) the
+quad's term is 10 to 19 dB above the transconductor's, and the project row iip2_model_error
+reads 0.67 to 1.40 dB. ``make iip2-mismatch`` on 10 samples reads within 1.4 dB in 7 of
+them and misses by 3.2, 6.7 and 9.4 dB in the three where the pairs' curvatures cancel (note
+"Corners, crossings and mismatch"). The least sample on transistors is now +41.8 dBm.

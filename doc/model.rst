@@ -180,6 +180,10 @@ is 10 to 19 dB above the transconductor's in every sample, and the model without
      - +52.0 dBm
      - 1.40 dB
 
+The same bench on 10 samples (``make iip2-mismatch``, note "Corners, crossings and mismatch")
+reads within 1.4 dB in 7 of them. In the other three the two pairs' curvatures cancel, the quad's
+term falls below the transconductor's, and the model misses by 3.2, 6.7 and 9.4 dB.
+
 Two diagnostic runs on sample 1 (scratch copies, not in the product) complete the picture:
 
 - The transconductor's current at 50 MHz in the two-tone run, summed over the Gm devices, is
@@ -262,7 +266,8 @@ back end holds IIP3 nearly flat from code 1 to 15.
 
 Under mismatch the project row iip2_model_error compares the model's IIP2 with the two-tone
 IIP2 of the extracted core on the same 4 samples at tt, at most 6 dB with an aim of 3 dB. It
-reads 0.67 to 1.40 dB (section IIP2 under mismatch). Before the quad's own term was taken in,
+reads 0.67 to 1.40 dB (section IIP2 under mismatch), and on 10 samples it misses by 3.2 to
+9.4 dB in the three where the pairs' curvatures cancel. Before the quad's own term was taken in,
 the model read 6 to 31 dB above the transistors in 9 of 10 samples on the schematic.
 
 Cost

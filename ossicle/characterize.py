@@ -238,7 +238,7 @@ def mixer_model(header_text, netlist, folder, pin):
 # QUAD COMMUTATION UNDER MISMATCH
 
 PAIRS = ("gm_p", "gm_n")
-TAIL_STEP = 400e-6  # A of DC test current at each Gm drain, near the two-tone peak per side
+TAIL_STEP = 400e-6  # A sunk at each Gm drain, a little above one tone of the tail
 SHORT_STOP = "9n"
 SHORT_WINDOW = 4e-9  # nine LO periods
 

@@ -245,8 +245,8 @@ def _finite(*values):
 def pair_offset(current_p, current_n, gm_p, gm_n):
     """Differential gate voltage that balances a switch pair, from its two halves at the crossing.
 
-    current_p and gm_p belong to the switch on IFL_P. A positive offset means that
-    switch carries more, so the pair commutes late towards IFL_N.
+    current_p and gm_p belong to the switch on IFL_P, which carries more where the
+    offset is positive.
     """
     if not _finite(current_p, current_n, gm_p, gm_n) or not (current_p > 0 and current_n > 0):
         raise ValueError(f"switch currents {current_p!r}, {current_n!r} must be positive")
