@@ -121,17 +121,18 @@ two-tone run of the extracted core at tt, with no mismatch and on samples 1 and 
 copies saving every switch finger's current), each pair carries 0.35 to 0.41 mA at its
 crossing instants against 1.61 to 1.66 mA on average, while the common-source node falls at
 about 5 V/ns and its capacitance (about 200 fF per side by that slope) supplies the
-transconductor instead. How much of the tail current the switches
-see at the crossing depends strongly on the tail current itself, so any imbalance of the pair
-there gives a second-order output.
+transconductor instead. How much of the tail current the switches see at the crossing depends
+strongly on the tail current itself, so any imbalance of the pair there gives a second-order
+output.
 
 Each pair's input offset (current difference over the mean transconductance of its two switches,
 at an operating point with the LO at its mean) and the duty error it would give by moving the
-crossings, :math:`4 V_{os} f_{LO} / S` with the LO slope *S* at the quad gates (21.6 to
-21.9 V/ns at tt), are printed beside the model. They are not used in it, because the offset
-alone does not predict the curvature. Over the 4 samples of the iip2 bench the sum of the two
-pairs' curvatures follows the sum of their offsets in sign in three samples and not in the
-fourth, so other mismatch (the loads, the switches' capacitances) acts at the crossing too.
+crossings, :math:`4 V_{os} f_{LO} / S` with the LO slope *S* at the quad gates (21.1 to
+22.5 V/ns at tt), are printed beside the model. They are not used in it, because the offset
+alone does not predict the curvature. Over the 10 samples of ``make iip2-mismatch`` the sum of
+the two pairs' curvatures has the sign of the sum of their offsets in 8 samples, but its size
+does not follow. Sample 5 has the largest summed offset (-3.3 mV) and almost no curvature, so
+other mismatch acts at the crossing too.
 
 Which term dominates
 ~~~~~~~~~~~~~~~~~~~~
@@ -188,8 +189,8 @@ Two diagnostic runs on sample 1 (scratch copies, not in the product) complete th
 
 - The transconductor's current at 50 MHz in the two-tone run, summed over the Gm devices, is
   6.8 uA per side, against 15.7 uA from the drains-held curves. The model's transconductor term
-  therefore reads about 7 dB high, which hardly moves the total while the quad's term is 10 dB
-  or more above it.
+  therefore reads about 7 dB high. That hardly moves the total where the quad's term is 10 dB
+  or more above it, and it does where the pairs' curvatures cancel.
 - An ideal 100 fF added from each Gm drain to ground raised the pairs' curvatures from -15.7
   and +14.1 to -25.4 and +24.1 per ampere, but their sum, which sets the IF product, moved from
   -1.5 to -1.3 per ampere. The two-tone IIP2 moved from +51.9 to +52.1 dBm while the gain fell
