@@ -88,7 +88,7 @@ def held_noise(header_text, netlist, folder):
 
 
 def one_tone(header_text, netlist, folder):
-    deck = sim.twotone_deck(header_text, netlist, CODE, PIN, tones=1, stop=TONE_STOP, power=False)
+    deck = sim.running_deck(header_text, netlist, CODE, PIN, folder, tones=1, stop=TONE_STOP, power=False)
     sim.run(sim.with_control(deck, TONE_CONTROL), folder, "tone")
     return Path(folder) / "wave.txt"
 
