@@ -59,6 +59,13 @@ def main():
     print(f"im3_side_high = {int(figures['im3_side'] == 'high')}")
     print(f"gain_db = {figures['gain_db']:.3f}")
 
+    # MODEL'S LOSS AT THE PART'S CODE
+    # Read at the code found on transistors, because the model's own procedure returns another.
+    model_iip3 = {trial: backend.iip3_dbm(PIN, response) for trial, response in responses.items()}
+    best = max(model_iip3, key=model_iip3.get)
+    print(f"model_best_code = {best}")
+    print(f"code_loss_part_db = {model_iip3[best] - model_iip3[code]:.3f}")
+
     # COMPRESSION
     small = one_tone_gain(corner, paths, code, SMALL_PIN, work / "small")
     calls = iter(range(P1DB_RUNS))
