@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/mixer_*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch clean
+.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch codesweep-corners clean
 
 all: netlists layout
 
@@ -79,6 +79,12 @@ plots: deps
 iip2-mismatch: deps netlists
 	signoff sim signoff/mixer.toml twotone --corner tt --samples 10 --schematic --out build/signoff/iip2.twotone
 	signoff sim signoff/mixer.toml model --corner tt --samples 10 --schematic --out build/signoff/iip2.model
+
+# Every code and the procedure at the two extreme corners, extracted core, code held from the
+# tester condition
+codesweep-corners: deps netlists layout
+	signoff sim signoff/mixer.toml codesweep --corner ss_cold -j 2 --out build/signoff/codesweep.ss_cold
+	signoff sim signoff/mixer.toml codesweep --corner ff_hot -j 2 --out build/signoff/codesweep.ff_hot
 
 clean:
 	rm -rf build
