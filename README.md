@@ -114,9 +114,10 @@ Design runs that are not part of CI:
 | `make crossings` | leaf benches, headroom and two-tone bench at the six corners and crossings, on the schematic |
 | `make iip2-mismatch` | two-tone IIP2 and the model's IIP2 over the same 10 fixed-seed mismatch samples at tt, on the schematic |
 | `make pinsweep` | fundamental and IM3 against input power at tt, extracted core |
+| `make codesweep-corners` | IIP3 at every code and the procedure's code at ss_cold and at ff_hot, extracted core, into build/signoff/codesweep.ss_cold and codesweep.ff_hot |
 | `make plot` | redraws doc/core_layout.png from the built GDS |
 | `make plots` | redraws the datasheet's plots from the runs in build/ (a `make check` and `make pinsweep` first) |
-| `signoff sim signoff/mixer.toml diagnose --corner tt` | the transconductor alone and the mixer with its IF nodes held |
+| `signoff sim signoff/mixer.toml diagnose --corner tt` | the transconductor alone, the mixer with its IF nodes held, and the mixer behind an ideal cascode at codes 0, 4, 8 and 12 |
 
 ## Planted faults
 
