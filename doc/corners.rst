@@ -238,3 +238,113 @@ transistors' IIP2 is made elsewhere. We have not isolated it. One term that the 
 take in is IM2 made in the quad itself, where the RF at the switches' common source moves the
 commutation instants of switches with offset (note "Error and noise model"). The stretch row iip2_model is the
 model's figure, and the transistors' least sample stands beside it in the datasheet.
+
+Code sweep at the extreme corners
+---------------------------------
+
+The trim code is found at the tester condition (the corner's process and passives at 1.2 V
+and 27 C) and then held at the corner's supply and temperature, where the locked row
+code_loss_tt judges the loss on transistors at tt alone. ``make codesweep-corners`` runs the
+codesweep bench at ss_cold and at ff_hot on the extracted core. At each corner it takes the
+two-tone run at all 16 codes, and the procedure on its own runs at codes 4, 8 and 12 at the
+tester condition. It is a design run and not part of CI, because each corner takes about 17
+minutes of wall time with ``-j 2``. The figures below come from the target's two commands,
+run on 25 December 2026::
+
+    signoff sim signoff/mixer.toml codesweep --corner ss_cold -j 2 --out build/signoff/codesweep.ss_cold
+    signoff sim signoff/mixer.toml codesweep --corner ff_hot -j 2 --out build/signoff/codesweep.ff_hot
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - IIP3 at ss_cold
+     - IIP3 at ff_hot
+   * - 0
+     - +2.094 dBm
+     - +3.755 dBm
+   * - 1
+     - +2.066 dBm
+     - +3.644 dBm
+   * - 2
+     - +2.054 dBm
+     - +3.624 dBm
+   * - 3
+     - +2.041 dBm
+     - +3.606 dBm
+   * - 4
+     - +2.030 dBm
+     - +3.589 dBm
+   * - 5
+     - +2.019 dBm
+     - +3.573 dBm
+   * - 6
+     - +2.008 dBm
+     - +3.559 dBm
+   * - 7
+     - +1.998 dBm
+     - +3.545 dBm
+   * - 8
+     - +1.988 dBm
+     - +3.533 dBm
+   * - 9
+     - +1.979 dBm
+     - +3.522 dBm
+   * - 10
+     - +1.970 dBm
+     - +3.512 dBm
+   * - 11
+     - +1.961 dBm
+     - +3.502 dBm
+   * - 12
+     - +1.953 dBm
+     - +3.494 dBm
+   * - 13
+     - +1.945 dBm
+     - +3.486 dBm
+   * - 14
+     - +1.938 dBm
+     - +3.479 dBm
+   * - 15
+     - +1.931 dBm
+     - +3.472 dBm
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Procedure's code, from the tester condition
+     - 4
+     - 4
+   * - Best code at the corner
+     - 0
+     - 0
+   * - Code loss on transistors
+     - 0.064 dB
+     - 0.166 dB
+   * - Procedure's code against code 0
+     - -0.064 dB
+     - -0.166 dB
+   * - One-tone self-test, worst bin (200 MHz)
+     - -73.3 dBc
+     - -91.0 dBc
+   * - Wall time
+     - 16.9 min
+     - 17.4 min
+
+At both corners IIP3 falls by about 0.01 dB per code from code 1 to 15, and code 0, with the
+auxiliary pair off, is the best code, because the back end sets the mixer's IIP3. The
+procedure returns code 4 at both corners, as it does at tt. Holding that code costs 0.064 dB
+at ss_cold and 0.166 dB at ff_hot, against 0.14 dB at tt (row code_loss_tt, CI run of 25
+December 2026), so the code trimmed at 27 C loses under 0.2 dB at the extremes of supply and
+temperature. Among codes 1 to 15, which the procedure can return, code 1 is the best, and the
+loss at code 4 against it is 0.036 dB at ss_cold and 0.055 dB at ff_hot.
+
+Note that the one-tone self-test at ss_cold reads -73.3 dBc in its 200 MHz bin (-85.0 dBc at
+50 MHz, -78.1 dBc at 350 MHz), well above the -85 dBc that the self-test aims for. The IM3 sits
+about 44 dB below the tones at ss_cold, so a residue 29 dB under it can move IIP3 by up to
+0.15 dB either way, which is as large as the whole curve's span there. We have not traced the
+residue. The ss_cold curve therefore shows only that IIP3 is flat within about 0.2 dB over
+the codes, and its slope is not resolved.
