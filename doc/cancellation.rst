@@ -37,7 +37,7 @@ worst crossing needs.
 Diagnostic runs
 ---------------
 
-The bench ``diagnose`` (no row) runs both at any corner::
+The bench ``diagnose`` (no row) runs three diagnostic cases at any corner::
 
     signoff sim signoff/mixer.toml diagnose --corner tt
 
@@ -45,6 +45,15 @@ The bench ``diagnose`` (no row) runs both at any corner::
   the rest level of the whole mixer, and IM3 read at 2.45 and 2.60 GHz in those sources.
 - The whole mixer with IFL_P and IFL_N held by DC sources at their rest level, and the IF read as
   the difference of their currents.
+- The whole mixer behind an ideal cascode at codes 0, 4, 8 and 12. GM_P and GM_N are held by DC
+  sources at their rest level, an ideal current-controlled source copies each holding source's
+  current into the quad's source on that side, and the IF is read at the pins as in the
+  two-tone bench. The wiring that the quad's extracted netlist carries on its sources stays on
+  the switches' side.
+
+The rest levels come from the operating point of the whole mixer at the same corner (code 8,
+LO at its mean), so no hold level is typed into the bench. The holding sources and the copying
+sources exist only in the bench's own copy of the top level, never in the product.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +70,53 @@ The bench ``diagnose`` (no row) runs both at any corner::
      - +13.8, +19.5 dBm
      - +11.0, +13.3 dBm
      - +3.73, +3.50 dBm
+   * - the tree, extracted core (diagnose at tt, 25 December 2026, drains at 0.311 V)
+     - +13.6, +20.5 dBm
+     - +9.41, +10.29 dBm
+     - not in this bench
+
+The first two rows were taken on the schematic.
+
+The ideal cascode takes the signal off the Gm drains. The earlier figures come from a scratch
+copy of the two-tone deck at the review of the drawn core, on the schematic at tt. The later
+ones come from the bench at tt on the extracted core, with the hold level taken from the
+operating point (0.3108 V), in 4.8 minutes of wall time on two cores::
+
+    signoff sim signoff/mixer.toml diagnose --corner tt -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 0
+     - Code 4
+     - Code 8
+     - Code 12
+     - Best code over code 0
+     - Gain
+   * - scratch copy, schematic, drains held at 0.311 V
+     - +7.05 dBm
+     - +7.95 dBm
+     - +7.90 dBm
+     - +7.83 dBm
+     - 0.90 dB
+     - 6.6 to 6.9 dB
+   * - diagnose, extracted core, 25 December 2026
+     - +6.28 dBm
+     - +7.07 dBm
+     - +7.05 dBm
+     - +7.01 dBm
+     - 0.79 dB
+     - 6.48 to 6.82 dB
+
+Even with an ideal cascode the best code (code 4) is only 0.79 dB above code 0 on the
+extracted core, against the 3 dB that the cancellation row asks, so the row stays out of
+reach in this topology. At code 4 the cascode raises IIP3 from +3.56 dBm (trim bench, same
+corner and netlist, 25 December 2026) by 3.5 dB and gain from 4.82 to 6.71 dB, so OIP3 rises
+from +8.4 to +13.8 dBm. The extracted core reads 0.8 to 0.9 dB below the schematic at every
+code. The quad's extracted wiring stays on the switches' side of the ideal cascode, where
+added capacitance costs IIP3 (next section), but we have not separated it from the rest of the
+extraction.
 
 IM3 of the back end
 -------------------
