@@ -38,7 +38,8 @@ def cascode_top(folder, levels):
     quad = "xquad VSS LOB_P LOB_N GM_P GM_N IFL_P IFL_N VB_QUAD mixer_quad"
     if quad not in text:
         raise sim.SimulationError(f"{sim.TOP}: no line '{quad}'")
-    # A holding source's current flows into its + node, so the copy into the quad sinks the negative of it.
+    # ngspice counts a source's current from its + node through the source, so the Gm current reads
+    # negative there and is copied with a gain of -1.
     ideal = "\n".join([
         "xquad VSS LOB_P LOB_N QS_P QS_N IFL_P IFL_N VB_QUAD mixer_quad",
         f"vholdp GM_P VSS {levels['gm_p']:.5f}",
