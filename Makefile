@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/mixer_*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch clean
+.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch codesweep-corners clean
 
 all: netlists layout
 
@@ -78,6 +78,16 @@ plots: deps
 # samples at tt, two samples at a time
 iip2-mismatch: deps netlists layout
 	signoff sim signoff/mixer.toml iip2 --corner tt --samples 10 -j 2 --out build/signoff/iip2.mismatch
+
+# Every code and the procedure at the two extreme corners, extracted core, code from the tester
+# condition. signoff sim exits 1 on the cancellation row, which is out of reach, so a finished run
+# is told by the bench's own last figure.
+codesweep-corners: deps netlists layout
+	@for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/mixer.toml codesweep --corner $$corner -j 2 --out build/signoff/codesweep.$$corner; \
+	  grep -q '^code_loss_db = ' build/signoff/codesweep.$$corner/spec/codesweep/$$corner/command.log || \
+	    { echo "codesweep at $$corner did not finish"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
