@@ -62,9 +62,9 @@ check: test rules wiring signoff
 
 # Leaf benches and the whole mixer at the corners and where the ranges cross, once before the
 # corners count as closed; the output is recorded in the design notes
-crossings: deps netlists
+crossings: deps netlists layout
 	@for bench in bias dac lo_swing if_buffer headroom twotone; do \
-	  signoff sim signoff/crossings.toml $$bench --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold --schematic || exit 1; done
+	  signoff sim signoff/crossings.toml $$bench --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold || exit 1; done
 
 # Picture of the drawn core for the design notes, committed with this generator
 plot: deps layout

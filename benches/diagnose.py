@@ -72,7 +72,7 @@ def main():
     def if_held(code):
         folder = work / f"held{code}"
         top = held_if_top(folder, levels['ifl_p'])
-        deck = sim.twotone_deck(header_text, netlist, code, PIN, power=False, top=top)
+        deck = sim.running_deck(header_text, netlist, code, PIN, folder, power=False, top=top)
         deck = deck.replace("let ifd = v(if_p)-v(if_n)", "let ifd = v.xdut.vholdp#branch - v.xdut.vholdn#branch")
         deck = deck.replace("save v(if_p) v(if_n)", "save v.xdut.vholdp#branch v.xdut.vholdn#branch v(if_p) v(if_n)")
         sim.run(deck, folder, "twotone")
@@ -82,7 +82,7 @@ def main():
     # WHOLE MIXER BEHIND AN IDEAL CASCODE, IF READ AT THE PINS
     def cascode(code):
         folder = work / f"cascode{code}"
-        deck = sim.twotone_deck(header_text, netlist, code, PIN, power=False, top=cascode_top(folder, levels))
+        deck = sim.running_deck(header_text, netlist, code, PIN, folder, power=False, top=cascode_top(folder, levels))
         sim.run(deck, folder, "twotone")
         wave = tones.read_waveform(folder / "wave.txt")
         return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], PIN, START, WINDOW)

@@ -38,7 +38,9 @@ resistor carries nVt ln 8} 1180 720 0 0 0.25 0.25 {}
 T {PTAT resistor} 1480 720 0 0 0.25 0.25 {}
 T {takes a flat 4 uA from the PTAT
 current to steepen its slope} 1720 720 0 0 0.25 0.25 {}
-T {DAC reference diode, eight units} 2030 720 0 0 0.25 0.25 {}
+T {DAC reference diode, sixteen units: the
+null sits near code 1 with the main devices
+kept out of triode} 2030 720 0 0 0.25 0.25 {}
 N 300 70 300 50 {lab=IREF}
 N 300 130 300 150 {lab=VSS}
 N 300 100 370 100 {lab=VSS}
@@ -320,8 +322,8 @@ C {devices/lab_pin.sym} 1800 890 0 1 {name=l67 sig_type=std_logic lab=VB_DAC}
 C {devices/lab_pin.sym} 1870 840 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2130 820 0 0 {name=MPD
 l=1u
-w=8u
-ng=8
+w=16u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
