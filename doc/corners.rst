@@ -5,9 +5,9 @@ The sign-off corners are tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_ho
 85 C, bcs passives). signoff/crossings.toml adds the crossings that the ranges allow: ss_hot
 (ss, 1.08 V, 85 C, bcs), where gain is lowest on slow MOS, ff_hot_low (ff, 1.08 V, 85 C, bcs),
 where it is lowest of all, and ff_cold (ff, 1.32 V, -40 C, wcs). Its rows hold at all six,
-except gain, which the mixer's own row holds at the three sign-off corners. The crossings are
-judged on the schematic. The drawn cells carry no estimated wire loads there, and the mixer's
-rows on the extracted core cover them at the sign-off corners.
+except gain, which the mixer's own rows hold at the three sign-off corners. Like the mixer's
+configuration, it simulates the drawn cells from their extracted layout, because their
+schematics carry no estimated wire loads.
 
 The figures below were printed by ``make crossings`` (each leaf bench, the headroom bench and
 the two-tone bench at all six, on the schematic) on 25 December 2026, and the terminal voltages

@@ -7,7 +7,11 @@ transconductor places a main pseudo-differential pair in strong inversion beside
 pair biased near threshold, whose gm3 terms have opposite signs. A 4-bit current DAC sets the
 auxiliary bias, and the code is trimmed once per part at the tester (1.2 V, 27 C) and held.
 A CML LO buffer drives the switching quad through coupling capacitors, rppd loads set the IF
-gain, and source followers drive the next stage.
+gain, and source followers drive the next stage. A PMOS bleed carries three quarters of the
+main current past the quad and the load, so that the load drops only about 0.2 V and every
+device of the stack, the conducting switch included, stays saturated with the LO running at
+1.08 V and -40 C. The switches then act as cascodes for the transconductor. The followers sit
+in isolated p-wells with their bulk on their source.
 
 Ports
 -----

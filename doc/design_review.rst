@@ -198,3 +198,90 @@ signoff/crossings.toml on the schematic.
      - minor
      - The vertex is clamped to 1 to 15, and code 0 is returned only when it was measured and read the least IM3.
      - unit tests test_vertex_outside_range_clamps and test_code_zero_only_when_measured_least.
+
+Findings K1 to K5 and H1 to H9
+------------------------------
+
+K1 to K5 come from the review of the drawn core and the model, which ran the CI run's own decks.
+H1 to H9 come from the review of the plan for the whole macro and the I/Q pair, which is not
+built yet, so most of them wait for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The crossings ran on the schematic, whose drawn cells carry no wire loads, and the extracted core read 2.97 dB at ff_hot_low at the procedure's code.
+     - serious
+     - crossings.toml simulates the drawn cells from their layout. The redesign of K2 and the isolated followers raise the gain.
+     - Rows gain_crossing (code 8) and gain_crossing_trimmed (code 4, the procedure's code at tt) on the extracted core in crossings.toml.
+   * - K2
+     - Saturation was taken with the LO at its mean; with the LO running the switch that carries the current sat in triode and the main devices dipped at the LO crossings.
+     - serious
+     - Benches start from the settled state of the AC-coupled gates; 1.5 mA of bleed, the quad replica at the switches' density, a 341 ohm load and a 275 ohm LO load (design failure "On switches in triode with the LO running").
+     - Locked row saturation at ss_cold and project row saturation_running at every corner and crossing, both on the headroom bench with the LO running; the -20 dBm and -10 dBm troughs are printed, and the -10 dBm check stays listed as ``dynamic``.
+   * - K3
+     - The noise estimate referred the held noise with pi/2 instead of the measured conversion gain.
+     - serious
+     - The noise bench runs its own one-tone conversion and refers the held IF noise to the source with it, counting both sidebands.
+     - noise bench at every corner (stretch row nf_dsb) and the unit tests of the noise equation with a known gain ratio.
+   * - K4
+     - The model's IIP2 left out the quad's own IM2 and read 6 to 31 dB high.
+     - serious
+     - The model adds each switch pair's commutation curvature, measured with DC test currents at the Gm drains, to the transconductor's term.
+     - Project row iip2_model_error on 4 samples (iip2 bench); ``make iip2-mismatch`` on 10 samples, recorded in the note "Corners, crossings and mismatch".
+   * - K5
+     - The model's code loss was read at the model's own code, never at the part's.
+     - minor
+     - The trim bench prints the model's loss at the code that the procedure returns on transistors.
+     - Project row code_loss_part at every corner; ``make codesweep-corners`` recorded in the note "Corners, crossings and mismatch".
+   * - H1
+     - Moving the termination out of mixer_gm doubles the gate swing on every bench that drives mixer_gm alone.
+     - serious
+     - Those benches put mixer_rf_term in front of mixer_gm.
+     - Waits for mixer_rf_term (the whole macro).
+   * - H2
+     - Nothing shows that the LO divider drives the LO buffers as they need.
+     - serious
+     - The divider is sized on the extracted LO buffer input, with a row on the LO at each path's quad gates.
+     - Waits for the I/Q pair.
+   * - H3
+     - The divider's latches start from an exactly balanced state in ngspice.
+     - serious
+     - Start-up judged under mismatch samples and from each .ic state.
+     - Waits for the I/Q pair (iq_startup).
+   * - H4
+     - Counting periods accepts a divider that is not in quadrature.
+     - serious
+     - The master-to-slave delay is judged as a quarter period, and the planted fault aims at it.
+     - Waits for the I/Q pair (iq_quadrature).
+   * - H5
+     - The I/Q runs are not in the CPU budget.
+     - serious
+     - Short divider bench; one eight-leaf run timed before the configuration lands.
+     - Waits for the I/Q pair; the note "Simulation time" holds the single mixer's budget.
+   * - H6
+     - The sign of Q depends on where the loop's crossing sits.
+     - minor
+     - The crossing and the expected sign are stated together, and the phase is judged as signed.
+     - Waits for the I/Q pair.
+   * - H7
+     - The ideal-cascode figures contradicted a claimed output limit.
+     - minor
+     - The plan no longer claims an output limit.
+     - The ideal-cascode sweep of the diagnose bench, recorded in the note "Cancellation and the back end's IM3".
+   * - H8
+     - The macro's gain row ran at tt alone.
+     - minor
+     - The macro's row runs at every corner.
+     - Waits for the whole macro (signoff/mixer_macro.toml).
+   * - H9
+     - The power figures disagreed with each other.
+     - minor
+     - One set of figures from a measured run.
+     - Row power in the CI run (README and datasheet take it from there).

@@ -237,3 +237,91 @@ quad's term is 10 to 19 dB above the transconductor's, and the project row iip2_
 reads 0.67 to 1.40 dB. ``make iip2-mismatch`` on 10 samples reads within 1.4 dB in 7 of
 them and misses by 3.2, 6.7 and 9.4 dB in the three where the pairs' curvatures cancel (note
 "Corners, crossings and mismatch"). The least sample on transistors is now +41.8 dBm.
+
+Benches ran before the AC-coupled gates had settled
+---------------------------------------------------
+
+The quad gates, the follower gates and the filtered bias gates are each fed through 0.2 to 1 us
+of RC, and every whole-mixer bench started them at their operating point with the LO at its
+mean. When the LO starts, the mean of each such gate moves within the first LO period and then
+creeps back to its bias over microseconds, far beyond a 25 ns run. Scratch LO-only runs
+(schematic, 25 December 2026) put the quad gates 19 mV below VB_QUAD at tt and 90 mV below at
+ss_cold, and the follower gates 42 to 79 mV below VDD. The benches therefore judged a state that
+the part passes through once at power-up. The cause at the quad is the LO buffer output, whose
+mean falls by 99 mV at ss_cold because its high side is held near VDD while the low side swings
+on.
+
+Every transient of the whole mixer now starts from a settled state. ossicle.sim finds it with
+short LO-only runs: each gate's mean offset over LO periods 1 to 4 is taken out of its initial
+level by .ic, with a secant step, until every offset is under 1 mV (four runs at most, or the
+bench fails). The bias nets are held at their own levels in those runs too, because IAUX is
+weakly driven at code 0 and otherwise followed its gates, so the offset there never moved (the
+first version failed at code 0 for that reason). With the quad gates settled, the main devices
+of the landed design read +51 mV instead of -11 mV with the LO running at ss_cold (headroom
+bench, extracted core).
+
+On switches in triode with the LO running
+-----------------------------------------
+
+With the LO running and RF at rest, the switch that carries its pair's current sat deep in
+triode at every corner: -133 to -240 mV of Vds - Vdsat on the extracted core, settled (crossings
+configuration, headroom bench, 25 December 2026), and the main devices dipped below Vdsat at
+the LO crossings at ff_hot_low. A probe of one switch at ss_cold showed why: its gate rises to
+1.38 V, 0.4 V above VB_QUAD, so it carries 1.47 mA with 0.94 V of Vgs and needs 0.29 V of Vds,
+while its drain (IFL) sits only 0.06 V above its source. Summed over the stack, the IF node
+must sit above the main device's Vdsat, the Gm node's swing between an LO crossing and full
+commutation (about 0.2 V) and the on switch's Vdsat, about 0.68 V at ss_cold, while the load
+left 0.51 V.
+
+Steps that were simulated on the schematic at ss_cold, ff_hot_low and ss_hot before the fix
+(scratch copies, 25 December 2026):
+
+- More bleed alone (0.9 to 1.5 mA) raised the sum of the two margins by up to 125 mV, but with
+  the switches still in triode IIP3 at ss_cold fell by about 0.7 dB for each 6 % of bleed.
+- A lower VB_QUAD moves margin from the main devices to the switches at about two for one.
+- The main pair at 80 um and 1.3 mA met every margin with 54 mV to spare and raised IIP3 at
+  code 8 to +2.4 dBm at ss_cold, but at 16 uA/um its gm3 is positive, so the auxiliary pair
+  added to it and gm_cancellation read -2.2 dB (note "A wide main pair lost the cancellation").
+- The main pair at 40 um must stay near 50 uA/um for its negative gm3, so its Vdsat stays near
+  0.23 V, and the room has to come from the load current and the quad bias.
+
+The fix keeps the transconductor and raises the bleed to 1.5 mA, so the switches and the load
+carry about 0.5 mA per side. The load is 341 ohm (rppd 4 um by 5.0 um) and drops 0.2 V at
+ss_cold. The quad replica in mixer_bias runs at the switches' new density (4 um at 25 uA, with
+the main replica's drain holder at 20 um), so VB_QUAD tracks the switches over the corners, and
+RQ sets the Gm drain near 0.3 V. The LO buffer load is 4.2 um long, which keeps the LO at the
+quad gates above 0.345 V where it is least and no higher than needed elsewhere. The followers
+sit in isolated p-wells with their bulk on their source, which returns the gain that the
+smaller load costs. On the extracted core every device then keeps +62.6 mV or more at every
+corner and crossing (ss_hot is the least), the gain where the ranges cross is 3.88 dB (ss_hot,
+code 8) and IIP3 at code 8 is +1.76 dBm at ss_cold (crossings configuration, 25 December 2026).
+Under the -20 dBm two-tone the Gm devices and the conducting switches still dip by up to 24 mV
+and 47 mV, which the headroom bench prints.
+
+A wide main pair lost the cancellation
+--------------------------------------
+
+The first fix for the triode switches made the main pair 80 um wide (4 um fingers) at 1.3 mA,
+which halved the load current and lowered the main devices' Vdsat. Every margin held with 54 mV
+or more on the extracted core, but gm_alone at tt read gm_cancellation -2.2 dB against 6 dB:
+IIP3 of the transconductor alone fell from +11.9 dBm at code 0 with every code. A DC sweep of
+one 4 um finger at 0.3 V of Vds shows why. Its gm3 changes sign near 26 to 35 uA/um over the
+corners, and the main pair then ran at 16 uA/um, where its gm3 is positive like the auxiliary
+pair's. The main pair returned to 40 um at 2 mA (50 uA/um), and the headroom came from the
+bleed and the quad bias instead.
+
+The main devices now sit about 0.35 V above ground at rest, so they compress less at the LO
+crossings, and the auxiliary current that nulls their gm3 fell by about half. With the DAC
+reference diode at eight units, gm_cancellation read 3.86 dB because code 1 already overshot
+the null. The reference diode is now sixteen units, which halves the DAC unit, and gm_alone at
+tt reads 8.74 dB, with gm_model_error 0.40 dB (scratch copies, extracted mixer_gm, 25 December
+2026). A reference of 24 units read 18.4 dB with the null at code 2, but the model then missed
+the transistors by 6.2 dB at that sharp null, so it was not taken.
+
+LO leaf bench stopped at its last point
+---------------------------------------
+
+On the extracted core lo_swing failed with "timestep too small" at exactly 8 ns at every
+corner. The LO sources repeat every 444.444 ps, so their 18th period ends within a femtosecond
+of the run's stop time, and KLU could not take a step that short. The run now stops at
+8.1 ns, and its window is unchanged.

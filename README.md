@@ -5,7 +5,9 @@ low-power receiver on IHP SG13G2. RF is 2.50 GHz, LO 2.25 GHz and IF 250 MHz, fr
 1.32 V over -40 to 85 C. The RF transconductor cancels its own third-order term: a main
 pseudo-differential pair in strong inversion sits in parallel with an auxiliary pair in weak
 inversion, whose current a 4-bit DAC sets. The trim code is chosen once per part at the tester
-and held.
+and held. A PMOS bleed carries three quarters of the main current past the quad and the load, so
+that every device of the stack stays saturated with the LO running, down to 1.08 V and -40 C,
+and the IF followers sit in isolated p-wells.
 
 ```
                    VDD ────────────┬──────────────────────────┐
@@ -111,8 +113,8 @@ Design runs that are not part of CI:
 
 | Command | What it does |
 |---|---|
-| `make crossings` | leaf benches, headroom and two-tone bench at the six corners and crossings, on the schematic |
-| `make iip2-mismatch` | two-tone IIP2 and the model's IIP2 over the same 10 fixed-seed mismatch samples at tt, on the schematic |
+| `make crossings` | leaf benches, headroom and two-tone bench at the six corners and crossings, extracted core |
+| `make iip2-mismatch` | the iip2 bench (two-tone IIP2 and the model's IIP2 of the same sample) over 10 fixed-seed mismatch samples at tt, extracted core |
 | `make pinsweep` | fundamental and IM3 against input power at tt, extracted core |
 | `make codesweep-corners` | IIP3 at every code and the procedure's code at ss_cold and at ff_hot, extracted core, into build/signoff/codesweep.ss_cold and codesweep.ff_hot |
 | `make plot` | redraws doc/core_layout.png from the built GDS |
