@@ -109,6 +109,11 @@ operating point (0.3108 V), in 4.8 minutes of wall time on two cores::
      - 0.79 dB
      - 6.48 to 6.82 dB
 
+These cascode runs were made on the design before the saturated-switch redesign (design
+failure "On switches in triode with the LO running"), whose 1.5 mA of bleed and saturated
+switches now give the Gm drains some of a cascode's isolation. The sweep has not been repeated
+on the new design.
+
 Even with an ideal cascode the best code (code 4) is only 0.79 dB above code 0 on the
 extracted core, against the 3 dB that the cancellation row asks, so the row stays out of
 reach in this topology. At code 4 the cascode raises IIP3 from +3.56 dBm (trim bench, same

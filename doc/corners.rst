@@ -153,11 +153,12 @@ Mismatch
 --------
 
 The project row dac_monotonic_mismatch holds the DAC monotonic, with mixer_bias, over 10
-fixed-seed samples at tt, and reads 1 in every sample (signoff run, 25 December 2026).
+fixed-seed samples at tt, and reads 1 in every sample.
 iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` runs the iip2
 bench on the same 10 fixed-seed samples at tt: the two-tone IIP2 of the extracted core at code 8
 and the model's IIP2 of the same sample, with the quad's own term (note "Error and noise model").
-The run of 25 December 2026 took 22.5 minutes on two cores.
+The run below was made on the saturated-switch design on 25 December 2026 and took about
+30 minutes on two cores, beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -168,69 +169,66 @@ The run of 25 December 2026 took 22.5 minutes on two cores.
      - Error
      - Model without the quad's term
    * - 1
-     - +51.9 dBm
-     - +52.6 dBm
-     - 0.67 dB
-     - +65.6 dBm
+     - +73.8 dBm
+     - +63.5 dBm
+     - 10.29 dB
+     - +70.6 dBm
    * - 2
-     - +45.6 dBm
-     - +46.8 dBm
-     - 1.26 dB
-     - +61.2 dBm
+     - +52.7 dBm
+     - +58.9 dBm
+     - 6.18 dB
+     - +56.1 dBm
    * - 3
-     - +44.0 dBm
-     - +43.2 dBm
-     - 0.79 dB
-     - +61.1 dBm
-   * - 4
-     - +52.0 dBm
-     - +50.6 dBm
-     - 1.40 dB
-     - +56.9 dBm
-   * - 5
-     - +45.8 dBm
-     - +55.2 dBm
-     - 9.38 dB
-     - +60.4 dBm
-   * - 6
-     - +45.9 dBm
-     - +47.1 dBm
-     - 1.11 dB
-     - +60.6 dBm
-   * - 7
-     - +41.8 dBm
-     - +42.0 dBm
-     - 0.20 dB
-     - +64.3 dBm
-   * - 8
+     - +79.3 dBm
+     - +62.8 dBm
+     - 16.51 dB
      - +71.3 dBm
-     - +64.6 dBm
-     - 6.66 dB
-     - +66.8 dBm
-   * - 9
-     - +46.3 dBm
-     - +45.1 dBm
-     - 1.13 dB
-     - +59.3 dBm
-   * - 10
+   * - 4
+     - +64.8 dBm
+     - +49.9 dBm
+     - 14.89 dB
+     - +68.5 dBm
+   * - 5
+     - +57.8 dBm
+     - +49.2 dBm
+     - 8.62 dB
+     - +69.5 dBm
+   * - 6
+     - +49.8 dBm
+     - +58.6 dBm
+     - 8.80 dB
+     - +51.2 dBm
+   * - 7
+     - +47.5 dBm
+     - +45.8 dBm
+     - 1.66 dB
      - +53.8 dBm
-     - +57.1 dBm
-     - 3.23 dB
-     - +59.3 dBm
+   * - 8
+     - +54.5 dBm
+     - +55.1 dBm
+     - 0.64 dB
+     - +54.6 dBm
+   * - 9
+     - +73.8 dBm
+     - +71.3 dBm
+     - 2.55 dB
+     - +71.7 dBm
+   * - 10
+     - +59.5 dBm
+     - +56.7 dBm
+     - 2.89 dB
+     - +54.6 dBm
 
-With no mismatch the extracted core reads +72.1 dBm. The least sample on transistors, +41.8 dBm,
-is 6.8 dB above the stretch row's 35 dBm.
-
-The model is within 1.4 dB of the transistors in 7 of the 10 samples and ranks the samples
-nearly as they do. It misses by 3.2, 6.7 and 9.4 dB in samples 10, 8 and 5, where the two pairs'
-commutation curvatures cancel (their sums are +0.23, +0.32 and -0.54 per ampere, against 1.5 to
-6.1 per ampere in magnitude in the others). There the model is left with the transconductor's
-term, which reads about 7 dB high, and with whatever the DC test currents cannot show. A
-dependence of the pair's output on how fast the tail current moves through the crossing would
-be such a term, and we have not measured it. In sample 5 the transistors keep their IM2 and the
-model reads high, and in sample 8 the transistors have almost none and the model reads low. The
-project row iip2_model_error takes samples 1 to 4, where it reads 0.67 to 1.40 dB, so it does
-not see these three samples.
+The least sample on transistors reads +47.5 dBm, 12.5 dB above the stretch row's 35 dBm. On
+the design before it (0.6 mA of bleed, switches in triode) the same samples read +41.8 to
++71.3 dBm, and the model was within 1.4 dB in 7 of 10. With the switches saturated the
+transistors' IIP2 rose in 9 of the 10 samples, by up to 35 dB, and fell in sample 8, while the
+model's quad term,
+which takes each pair's quasi-static curvature, stayed about as large. The model is now
+within 3 dB in samples 7 to 10 only and reads 6 to 17 dB low or high in the others, and the
+project row iip2_model_error, which takes samples 1 to 4, misses at 16.5 dB. Its three
+recorded attempts are "IIP2 model attempt 1" to "attempt 3"; the row stands in the pending
+list with its best figure.
 
 Code sweep at the extreme corners
 ---------------------------------
@@ -242,7 +240,8 @@ codesweep bench at ss_cold and at ff_hot on the extracted core. At each corner i
 two-tone run at all 16 codes, and the procedure on its own runs at codes 4, 8 and 12 at the
 tester condition. It is a design run and not part of CI, because each corner takes about 17
 minutes of wall time with ``-j 2``. The figures below come from the target's two commands,
-run on 25 December 2026::
+run on the saturated-switch design on 25 December 2026, with every run started from the
+settled state of the AC-coupled gates::
 
     signoff sim signoff/mixer.toml codesweep --corner ss_cold -j 2 --out build/signoff/codesweep.ss_cold
     signoff sim signoff/mixer.toml codesweep --corner ff_hot -j 2 --out build/signoff/codesweep.ff_hot
@@ -254,53 +253,53 @@ run on 25 December 2026::
      - IIP3 at ss_cold
      - IIP3 at ff_hot
    * - 0
-     - +2.094 dBm
-     - +3.755 dBm
+     - +1.619 dBm
+     - +4.352 dBm
    * - 1
-     - +2.066 dBm
-     - +3.644 dBm
+     - +1.860 dBm
+     - +4.590 dBm
    * - 2
-     - +2.054 dBm
-     - +3.624 dBm
+     - +1.861 dBm
+     - +4.595 dBm
    * - 3
-     - +2.041 dBm
-     - +3.606 dBm
+     - +1.861 dBm
+     - +4.598 dBm
    * - 4
-     - +2.030 dBm
-     - +3.589 dBm
+     - +1.860 dBm
+     - +4.600 dBm
    * - 5
-     - +2.019 dBm
-     - +3.573 dBm
+     - +1.858 dBm
+     - +4.600 dBm
    * - 6
-     - +2.008 dBm
-     - +3.559 dBm
+     - +1.854 dBm
+     - +4.600 dBm
    * - 7
-     - +1.998 dBm
-     - +3.545 dBm
+     - +1.850 dBm
+     - +4.599 dBm
    * - 8
-     - +1.988 dBm
-     - +3.533 dBm
+     - +1.846 dBm
+     - +4.598 dBm
    * - 9
-     - +1.979 dBm
-     - +3.522 dBm
+     - +1.841 dBm
+     - +4.597 dBm
    * - 10
-     - +1.970 dBm
-     - +3.512 dBm
+     - +1.836 dBm
+     - +4.595 dBm
    * - 11
-     - +1.961 dBm
-     - +3.502 dBm
+     - +1.830 dBm
+     - +4.593 dBm
    * - 12
-     - +1.953 dBm
-     - +3.494 dBm
+     - +1.825 dBm
+     - +4.591 dBm
    * - 13
-     - +1.945 dBm
-     - +3.486 dBm
+     - +1.819 dBm
+     - +4.589 dBm
    * - 14
-     - +1.938 dBm
-     - +3.479 dBm
+     - +1.813 dBm
+     - +4.586 dBm
    * - 15
-     - +1.931 dBm
-     - +3.472 dBm
+     - +1.807 dBm
+     - +4.584 dBm
 
 .. list-table::
    :header-rows: 1
@@ -309,35 +308,31 @@ run on 25 December 2026::
      - ss_cold
      - ff_hot
    * - Procedure's code, from the tester condition
-     - 4
-     - 4
+     - 1
+     - 1
    * - Best code at the corner
-     - 0
-     - 0
+     - 2
+     - 5
    * - Code loss on transistors
-     - 0.064 dB
-     - 0.166 dB
+     - 0.002 dB
+     - 0.010 dB
    * - Procedure's code against code 0
-     - -0.064 dB
-     - -0.166 dB
+     - +0.241 dB
+     - +0.239 dB
    * - One-tone self-test, worst bin (200 MHz)
-     - -73.3 dBc
-     - -91.0 dBc
-   * - Wall time
-     - 16.9 min
-     - 17.4 min
+     - -99.8 dBc
+     - -105.0 dBc
 
-At both corners IIP3 falls by about 0.01 dB per code from code 1 to 15, and code 0, with the
-auxiliary pair off, is the best code, because the back end sets the mixer's IIP3. The
-procedure returns code 4 at both corners, as it does at tt. Holding that code costs 0.064 dB
-at ss_cold and 0.166 dB at ff_hot, against 0.14 dB at tt (row code_loss_tt, CI run of 25
-December 2026), so the code trimmed at 27 C loses under 0.2 dB at the extremes of supply and
-temperature. Among codes 1 to 15, which the procedure can return, code 1 is the best, and the
-loss at code 4 against it is 0.036 dB at ss_cold and 0.055 dB at ff_hot.
+At both corners the auxiliary pair gains 0.24 dB over code 0 at code 1, and IIP3 then stays
+within 0.06 dB over codes 1 to 15, because the back end sets the mixer's IIP3. The procedure
+returns code 1 at both corners, and holding it costs 0.002 dB at ss_cold and 0.010 dB at
+ff_hot, so the code trimmed at 27 C loses nothing measurable at the extremes of supply and
+temperature. The self-test bins sit 14 to 20 dB under the -85 dBc aim.
 
-Note that the one-tone self-test at ss_cold reads -73.3 dBc in its 200 MHz bin (-85.0 dBc at
-50 MHz, -78.1 dBc at 350 MHz), well above the -85 dBc that the self-test aims for. The IM3 sits
-about 44 dB below the tones at ss_cold, so a residue 29 dB under it can move IIP3 by up to
-0.15 dB either way, which is as large as the whole curve's span there. We have not traced the
-residue. The ss_cold curve therefore shows only that IIP3 is flat within about 0.2 dB over
-the codes, and its slope is not resolved.
+The same target on the design before it (0.6 mA of bleed, switches in triode, runs started
+from the operating point) read IIP3 falling by about 0.01 dB per code from +2.09 dBm at code 0
+at ss_cold and +3.76 dBm at ff_hot, the procedure's code 4 at both corners, code losses of
+0.064 and 0.166 dB, and a self-test of -73.3 dBc at ss_cold. A gate bias creeping back
+through the window, as the unsettled runs had (design failure "Benches ran before the
+AC-coupled gates had settled"), puts such a residue in the IF bins, and we have not separated
+that from the redesign.
