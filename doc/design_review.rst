@@ -219,7 +219,7 @@ built yet, so most of them wait for that work.
      - The crossings ran on the schematic, whose drawn cells carry no wire loads, and the extracted core read 2.97 dB at ff_hot_low at the procedure's code.
      - serious
      - crossings.toml simulates the drawn cells from their layout. The redesign of K2 and the isolated followers raise the gain.
-     - Rows gain_crossing (code 8) and gain_crossing_trimmed (code 4, the procedure's code at tt) on the extracted core in crossings.toml.
+     - Rows gain_crossing (code 8) and gain_crossing_trimmed (code 1, the procedure's code at tt) on the extracted core in crossings.toml.
    * - K2
      - Saturation was taken with the LO at its mean; with the LO running the switch that carries the current sat in triode and the main devices dipped at the LO crossings.
      - serious
