@@ -3,18 +3,24 @@ Corners, crossings and mismatch
 
 The sign-off corners are tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V,
 85 C, bcs passives). signoff/crossings.toml adds the crossings that the ranges allow: ss_hot
-(ss, 1.08 V, 85 C, bcs), where gain is lowest on slow MOS, ff_hot_low (ff, 1.08 V, 85 C, bcs),
-where it is lowest of all, and ff_cold (ff, 1.32 V, -40 C, wcs). Its rows hold at all six,
+(ss, 1.08 V, 85 C, bcs), where gain is lowest of all, ff_hot_low (ff, 1.08 V, 85 C, bcs),
+where it is lowest on fast MOS, and ff_cold (ff, 1.32 V, -40 C, wcs). Its rows hold at all six,
 except gain, which the mixer's own rows hold at the three sign-off corners. Like the mixer's
 configuration, it simulates the drawn cells from their extracted layout, because their
 schematics carry no estimated wire loads.
 
-The figures below were printed by ``make crossings`` (each leaf bench, the headroom bench and
-the two-tone bench at all six, on the schematic) on 25 December 2026, and the terminal voltages
-by ``signoff run signoff/crossings.toml`` on the same day.
+The figures below come from the CI run of a clean clone on 25 December 2026: the two-tone
+bench of signoff/mixer.toml at tt, ss_cold and ff_hot, and signoff/crossings.toml for the
+crossings' two-tone runs and for every other column at all six. Every transient starts from the
+settled state of the AC-coupled gates.
 
 Whole mixer and headroom
 ------------------------
+
+The saturation margins are the least Vds - Vdsat over 10 ns with the LO running and RF at rest,
+for every Gm device and for each quad switch while it carries more than half of its pair's
+current, given as Gm devices / switches. The troughs are the same figures under the -20 dBm
+two-tone and under a -10 dBm tone; they are printed, not judged.
 
 .. list-table::
    :header-rows: 1
@@ -22,72 +28,80 @@ Whole mixer and headroom
    * - Corner
      - Gain, code 8
      - IIP3, code 8
-     - Main rest margin
-     - Quad rest margin
+     - Saturation, LO running
+     - Main devices at rest
+     - -20 dBm trough
      - -10 dBm trough
      - Main current
      - Commutation
      - Peak terminal
    * - tt
-     - 5.27 dB
-     - +3.33 dBm
-     - 58.8 mV
-     - 168.9 mV
-     - -75.0 mV
-     - 2.01 mA
-     - 7.2 %
-     - 1.35 V
+     - 5.92 dB
+     - +3.46 dBm
+     - +125.4 / +157.4 mV
+     - +99.4 mV
+     - +53.8 / +38.6 mV
+     - -6.1 / -37.0 mV
+     - 2.04 mA
+     - 2.7 %
+     - 1.28 V
    * - ss_cold
-     - 5.67 dB
-     - +1.79 dBm
-     - 48.1 mV
-     - 125.3 mV
-     - -126.6 mV
-     - 1.82 mA
-     - 4.5 %
-     - 1.32 V
+     - 6.51 dB
+     - +1.85 dBm
+     - +97.1 / +87.4 mV
+     - +98.9 mV
+     - +22.3 / -42.8 mV
+     - -35.8 / -118.7 mV
+     - 1.83 mA
+     - 2.7 %
+     - 1.34 V
    * - ff_hot
-     - 5.13 dB
-     - +3.80 dBm
-     - 39.0 mV
-     - 270.8 mV
-     - -81.7 mV
-     - 2.17 mA
-     - 8.0 %
-     - 1.36 V
+     - 5.07 dB
+     - +4.60 dBm
+     - +147.6 / +268.5 mV
+     - +75.5 mV
+     - +34.1 / +165.2 mV
+     - -22.5 / +99.3 mV
+     - 2.19 mA
+     - 3.6 %
+     - 1.32 V
    * - ss_hot
-     - 3.53 dB
-     - +3.23 dBm
-     - 2.98 mV
-     - 177.3 mV
-     - -126.0 mV
-     - 1.87 mA
-     - 7.1 %
-     - 1.21 V
+     - 3.74 dB
+     - +4.92 dBm
+     - +64.5 / +125.6 mV
+     - +8.2 mV
+     - -21.7 / +37.9 mV
+     - -63.6 / -15.6 mV
+     - 1.84 mA
+     - 3.6 %
+     - 1.18 V
    * - ff_hot_low
-     - 3.31 dB
-     - +3.02 dBm
-     - 9.39 mV
-     - 99.7 mV
-     - -113.3 mV
+     - 4.33 dB
+     - +3.91 dBm
+     - +87.5 / +78.4 mV
+     - +33.3 mV
+     - -15.1 / -15.9 mV
+     - -64.0 / -72.9 mV
      - 2.02 mA
-     - 8.0 %
-     - 1.19 V
+     - 3.5 %
+     - 1.12 V
    * - ff_cold
-     - 6.82 dB
-     - +2.46 dBm
-     - 116.7 mV
-     - 146.8 mV
-     - -35.1 mV
-     - 2.18 mA
-     - 7.2 %
-     - 1.45 V
+     - 8.01 dB
+     - +2.65 dBm
+     - +163.1 / +142.7 mV
+     - +169.0 mV
+     - +78.6 / -11.1 mV
+     - +10.9 / -107.0 mV
+     - 2.21 mA
+     - 2.7 %
+     - 1.39 V
 
 The commutation window is the share of the LO period in which both switches of a pair carry
 more than 10 % of its current, aimed at 15 % at most. The peak terminal voltage is the largest
 Vgs, Vgd or Vgb of any lv MOS over a two-tone transient, against 1.65 V (SG13G2 Process
-Specification, section 2, Process Control Parameters). At every corner it is a switch's or a
-follower's Vgb. The -10 dBm trough is listed as ``dynamic`` in the pending list.
+Specification, section 2, Process Control Parameters). The -10 dBm trough is listed as
+``dynamic`` in the pending list. Gain at code 1, the procedure's code at tt, reads 3.66 dB at
+ss_hot, 4.25 dB at ff_hot_low and 7.94 dB at ff_cold.
 
 Leaf benches
 ------------
@@ -100,54 +114,40 @@ Leaf benches
      - LO buffer current
      - Follower sink margin
      - Follower gain
-     - Bias current
-     - DAC at code 8
    * - tt
-     - 0.401 V
-     - 3.11 mA
-     - 223 mV
-     - -2.58 dB
-     - 369 uA
-     - 25.3 uA
+     - 0.399 V
+     - 3.12 mA
+     - 278 mV
+     - -1.86 dB
    * - ss_cold
      - 0.398 V
-     - 2.79 mA
-     - 79 mV
-     - -2.45 dB
-     - 330 uA
-     - 17.0 uA
+     - 2.81 mA
+     - 118 mV
+     - -1.77 dB
    * - ff_hot
-     - 0.389 V
-     - 3.40 mA
-     - 372 mV
-     - -2.70 dB
-     - 401 uA
-     - 34.1 uA
+     - 0.386 V
+     - 3.41 mA
+     - 443 mV
+     - -1.96 dB
    * - ss_hot
-     - 0.351 V
-     - 2.82 mA
-     - 76 mV
-     - -2.76 dB
-     - 356 uA
-     - 29.1 uA
+     - 0.345 V
+     - 2.85 mA
+     - 120 mV
+     - -2.05 dB
    * - ff_hot_low
      - 0.348 V
-     - 3.04 mA
-     - 164 mV
-     - -2.80 dB
-     - 378 uA
-     - 31.3 uA
+     - 3.07 mA
+     - 217 mV
+     - -2.06 dB
    * - ff_cold
-     - 0.438 V
-     - 3.38 mA
-     - 366 mV
-     - -2.36 dB
-     - 384 uA
-     - 20.6 uA
+     - 0.445 V
+     - 3.39 mA
+     - 431 mV
+     - -1.65 dB
 
-The DAC is monotonic at every corner and crossing. Its unit current carries the temperature
-slope of the bias cell's PTAT-minus-flat source, so the code-8 current moves with temperature
-as listed under ``slope`` in the pending list.
+The bias and DAC leaf benches were not run again after the redesign. The DAC reference diode is
+now sixteen units, which halves the unit current, and the dac bench reads it monotonic in each of
+10 mismatch samples at tt (CI run).
 
 Mismatch
 --------

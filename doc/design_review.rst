@@ -22,22 +22,22 @@ Findings R1 to R14
      - Stack collapses at ss_cold under a -10 dBm tone, so P1dB fails while the rest margin passes.
      - serious
      - 100 ohm termination across the RF pins, PMOS bleed of 30 % into the Gm drains, headroom budgeted at -10 dBm with the LO running.
-     - Covered now for P1dB: trim bench p1db at every corner, -7.06 dBm worst at ss_cold on the extracted core (signoff run of 25 December 2026). Open for the dynamic margin: the headroom bench prints -121 mV at ss_cold with a -10 dBm tone and the LO running (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
+     - Covered now for P1dB: trim bench p1db at every corner, -8.19 dBm worst at ss_cold on the extracted core (CI run of 25 December 2026). Open for the dynamic margin: with a -10 dBm tone and the LO running the headroom bench prints -64 mV on the Gm devices (ff_hot_low) and -119 mV on the conducting switches (ss_cold) (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
    * - R2
      - rppd spread breaks either the gain at ff_hot or the load drop at ss_cold.
      - serious
      - Bleed lets R_L rise at the same drop; gain designed with R_L at bcs and 85 C, headroom with R_L at wcs and -40 C.
-     - Covered now: rows function and gain_layout on the extracted core, 4.86 dB worst (tt), and the crossings of R3 on the schematic (signoff runs of 25 December 2026).
+     - Covered now: rows function and gain_layout on the extracted core, 5.07 dB worst (ff_hot), and the crossings of R3 (CI run of 25 December 2026).
    * - R3
      - The worst gain case (ss, 85 C, bcs) is not a sign-off corner.
      - serious
      - Gain designed to 4 dB there on the schematic.
-     - Covered now: signoff/crossings.toml holds ss, 1.08 V, 85 C with bcs passives as the corner ss_hot, and its row gain_crossing reads 3.53 dB there and 3.31 dB at ff_hot_low (signoff run of 25 December 2026, schematic), short of the 4 dB design aim (design failure "Gain lost at the worst crossing").
+     - Covered now: signoff/crossings.toml holds ss, 1.08 V, 85 C with bcs passives as the corner ss_hot, and on the extracted core its row gain_crossing reads 3.74 dB there and 4.33 dB at ff_hot_low (CI run of 25 December 2026), short of the 4 dB design aim at ss_hot (design failure "Gain lost at the worst crossing").
    * - R4
      - LO buffer cannot drive DC-coupled wide switches at 2.25 GHz.
      - serious
      - LO AC-coupled to the quad, gates biased at VB_QUAD from a replica, buffer at 3 mA.
-     - Covered now: row lo_at_quad in crossings.toml, 0.348 V worst (ff_hot_low) and 0.389 V at ff_hot, after the fix of design failure "LO swing short of 0.3 V at ff_hot" (signoff run of 25 December 2026).
+     - Covered now: row lo_at_quad in crossings.toml, 0.345 V worst (ss_hot) and 0.386 V at ff_hot on the extracted core, after the fix of design failure "LO swing short of 0.3 V at ff_hot" and the 275 ohm LO load (CI run of 25 December 2026).
    * - R5
      - IF follower clips at 1.08 V with its gate at VDD - 0.15 V.
      - serious
@@ -87,7 +87,7 @@ Findings R1 to R14
      - Follower loss and MIM area underestimated.
      - minor
      - Both carried in the budgets.
-     - Covered now for the loss: if_buffer leaf bench (2.4 to 2.8 dB over the six corners, make crossings). The drawn core's area is in the design note "Drawn core"; the coupling capacitors of the buffers outside the core are not drawn.
+     - Covered now for the loss: if_buffer leaf bench, 1.65 to 2.06 dB over the six corners with the followers in isolated p-wells (crossings configuration, CI run of 25 December 2026). The drawn core's area is in the design note "Drawn core"; the coupling capacitors of the buffers outside the core are not drawn.
 
 Later cases
 -----------
@@ -142,22 +142,22 @@ signoff/crossings.toml on the schematic.
      - The 'tool:' row on crossings was false, since a configuration of the project can define corners with their passives.
      - serious
      - signoff/crossings.toml defines ss_hot, ff_hot_low and ff_cold with the project's rows; the header swap and its bench are gone.
-     - signoff run of crossings.toml in CI; gain_crossing reads 3.31 dB worst, at ff_hot_low.
+     - signoff run of crossings.toml in CI; gain_crossing reads 3.74 dB worst, at ss_hot, on the extracted core.
    * - F3
      - The LO reached the quad gates at 0.271 V per side at ff_hot, near-sinusoidal.
      - serious
      - The LO buffer's gates are biased at three quarters of VDD, so its pair keeps headroom at 1.32 V, with 4.4 um loads and 2 pF quad coupling. No tail current was added.
-     - row lo_at_quad in crossings.toml: 0.348 V worst (ff_hot_low), 0.401 V at tt. The headroom bench prints the commutation window, 4.5 to 8.0 % of the LO period over the six corners (make crossings).
+     - row lo_at_quad in crossings.toml: 0.345 V worst (ss_hot), 0.399 V at tt. The headroom bench prints the commutation window, 2.7 to 3.6 % of the LO period over the six corners (CI run of 25 December 2026).
    * - F4
      - Gate peaks above VDD were not compared with the kit's limit.
      - serious
      - The stress bench compares the peak Vgs, Vgd and Vgb of every lv MOS over a two-tone transient with 1.65 V; the LO buffer's gates now peak near 1.25 V.
-     - row terminal_voltage in crossings.toml at every corner and crossing: 1.45 V worst, a switch's Vgb at ff_cold.
+     - row terminal_voltage in crossings.toml at every corner and crossing: 1.39 V worst, a switch's Vgb at ff_cold (CI run of 25 December 2026).
    * - F5
      - Main devices in triode at rest at ss_hot (-29.5 mV) and ff_hot (-5.6 mV); main current spread.
      - minor
      - VB_QUAD about 50 mV higher. The spread of the main current is listed.
-     - rows rest_margin_main (2.98 mV worst, ss_hot) and rest_margin_quad (99.7 mV worst, ff_hot_low) in crossings.toml; saturation 48.2 mV at ss_cold on the extracted core; the headroom bench prints the main current, 1.82 to 2.18 mA. Listed as main_current.
+     - rows rest_margin_main (8.2 mV worst, ss_hot), rest_margin_quad (431.8 mV worst, ff_hot_low) and saturation_running (64.5 mV worst, ss_hot, LO running) in crossings.toml; saturation 87.4 mV at ss_cold with the LO running; the headroom bench prints the main current, 1.83 to 2.21 mA (CI run of 25 December 2026). Listed as main_current.
    * - F6
      - The auxiliary replica sat in mixer_trim_dac, away from the pair it must match.
      - serious
@@ -172,17 +172,17 @@ signoff/crossings.toml on the schematic.
      - No power was left to buy a 15 % commutation window with more tail current.
      - serious
      - Swing from headroom (gate bias), not current; the buffer draws 3.1 mA at tt.
-     - power 11.39 mW at tt on the extracted core; commutation window 7.2 % at tt (headroom bench).
+     - power 11.64 mW at tt on the extracted core; commutation window 2.7 % at tt (headroom bench, CI run of 25 December 2026).
    * - G2
      - The headroom table cannot close at ss_cold at -10 dBm.
      - serious
      - Rest margins held at every corner and crossing, the trough printed, p1db judges compression.
-     - headroom bench: -121 mV at ss_cold at -10 dBm on the extracted core; p1db -7.06 dBm at ss_cold (trim). Listed as dynamic.
+     - headroom bench: -35.8 mV on the Gm devices and -118.7 mV on the conducting switches at ss_cold at -10 dBm on the extracted core; p1db -8.19 dBm at ss_cold (trim, CI run of 25 December 2026). Listed as dynamic.
    * - G3
      - A 4 dB crossing gain and the IIP3 margin exclude each other.
      - serious
      - Crossings hold 3 dB; IIP3 raised by the LO path, not R_L; GM_P and GM_N wiring at most 40 fF each.
-     - gain_crossing 3.31 dB; make wiring: GM_P 32.9 fF and GM_N 32.4 fF with mixer_gm and mixer_quad joined.
+     - gain_crossing 3.74 dB on the extracted core; make wiring: GM_P 32.9 fF and GM_N 32.4 fF with mixer_gm and mixer_quad joined.
    * - G4
      - model_error hardly sees the transconductor.
      - minor

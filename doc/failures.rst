@@ -236,7 +236,11 @@ noise model"). On the 4 samples of the iip2 bench (extracted core, tt, 25 Decemb
 quad's term is 10 to 19 dB above the transconductor's, and the project row iip2_model_error
 reads 0.67 to 1.40 dB. ``make iip2-mismatch`` on 10 samples reads within 1.4 dB in 7 of
 them and misses by 3.2, 6.7 and 9.4 dB in the three where the pairs' curvatures cancel (note
-"Corners, crossings and mismatch"). The least sample on transistors is now +41.8 dBm.
+"Corners, crossings and mismatch"). The least sample on transistors was then +41.8 dBm.
+
+After the saturated-switch redesign the same curvature overstates the quad's IM2, and the row
+misses at 16.5 dB on its 4 samples (CI run of 25 December 2026). Three attempts are recorded
+("IIP2 model attempt 1" to "attempt 3"), and the row stands in the pending list.
 
 Benches ran before the AC-coupled gates had settled
 ---------------------------------------------------
@@ -292,11 +296,18 @@ the main replica's drain holder at 20 um), so VB_QUAD tracks the switches over t
 RQ sets the Gm drain near 0.3 V. The LO buffer load is 4.2 um long, which keeps the LO at the
 quad gates above 0.345 V where it is least and no higher than needed elsewhere. The followers
 sit in isolated p-wells with their bulk on their source, which returns the gain that the
-smaller load costs. On the extracted core every device then keeps +62.6 mV or more at every
-corner and crossing (ss_hot is the least), the gain where the ranges cross is 3.88 dB (ss_hot,
-code 8) and IIP3 at code 8 is +1.76 dBm at ss_cold (crossings configuration, 25 December 2026).
-Under the -20 dBm two-tone the Gm devices and the conducting switches still dip by up to 24 mV
-and 47 mV, which the headroom bench prints.
+smaller load costs. In the CI run of 25 December 2026 (extracted core) every device keeps
++64.5 mV or more at every corner and crossing (ss_hot is the least), the gain where the ranges
+cross is 3.74 dB at code 8 and 3.66 dB at code 1 (ss_hot), IIP3 after trim is +1.86 dBm at
+ss_cold, and the power at tt is 11.64 mW. Under the -20 dBm two-tone the Gm devices and the
+conducting switches still dip by up to 22 mV and 43 mV, which the headroom bench prints.
+
+The price is the switches' current. With 1.5 mA of bleed they carry about 0.5 mA per side at
+rest, and at -20 dBm per tone the pair's current on one side touches zero at the peaks of the
+two-tone envelope at tt and ss_cold (schematic probe, 25 December 2026). The IM3 that this
+makes is part of the measured IIP3 and the compression part of p1db (-8.19 dBm at ss_cold).
+1.3 mA of bleed still touched zero and left only 15 mV of switch margin at ff_hot_low on the
+schematic, so it was not taken.
 
 A wide main pair lost the cancellation
 --------------------------------------

@@ -26,7 +26,7 @@ Floorplans
   gate lines that swap once at the axis, and the two IFL buses cross every drain riser of the
   other net, so both nets see the same wiring. The 36 um coupling capacitors sit left and
   right, and each 960 um gate resistor is 25 stripes of 38.4 um between them.
-- mixer_load. Six rppd stripes of 2 um in one guard ring, dummy P N N P dummy, with each side
+- mixer_load. Six rppd stripes of 2 um by 5 um in one guard ring, dummy P N N P dummy, with each side
   two stripes in parallel. The two 18 um capacitors sit side by side on one VDD bottom plate.
 - mixer_trim_dac. The 23 unit sources form a 5 x 5 core, point-symmetric about the single
   unit of bit 0, inside a ring of 26 dummies. The switches, inverters and NOR4 sit below.
@@ -34,7 +34,7 @@ Floorplans
 Figures
 -------
 
-From ``signoff run signoff/CELL.toml`` on 25 December 2026 (extracted, at tt, ss_cold and
+From ``signoff run signoff/CELL.toml`` in the CI run of 25 December 2026 (extracted, at tt, ss_cold and
 ff_hot), and ``make wiring`` for the Gm drains.
 
 .. list-table::
@@ -57,9 +57,9 @@ ff_hot), and ``make wiring`` for the Gm drains.
      - 0.626 (ff_hot)
    * - mixer_load
      - 1281 um2
-     - 43 fF
-     - IF pole with 1.26 mA per side, at least 0.6 GHz
-     - 0.712 GHz (ss_cold)
+     - 42 fF
+     - IF pole with 0.7 mA per side, at least 0.6 GHz
+     - 0.780 GHz (ss_cold)
    * - mixer_trim_dac
      - 664 um2
      - 94 fF

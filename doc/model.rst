@@ -12,7 +12,7 @@ Transconductor
 --------------
 
 The drains of mixer_gm are held by DC sources at the quad-source level, which is the whole
-mixer's GM_P and GM_N at rest (code 8, LO at its mean, 0.311 V at tt). With the drains held,
+mixer's GM_P and GM_N at rest (code 8, LO at its mean). With the drains held,
 each device half carries a current that depends on its own gate alone, so the differential
 drain current is
 
@@ -109,15 +109,15 @@ currents of -400, 0 and +400 uA sunk at both Gm drains. The switches' own curren
 their fingers, give the tail and the output of each pair, so the tail moves by about ±300 uA
 (the transconductor's output conductance takes the rest) and the three points are fitted as
 measured. :math:`Z_L` is the IF voltage per ampere of differential current at the quad's output
-at 50 MHz, from a 10 uA test current at IFL_P and IFL_N in the feedthrough run (about 206 ohm at
+at 50 MHz, from a 10 uA test current at IFL_P and IFL_N in the feedthrough run (about 264 ohm at
 tt).
 
 *G* is the conversion from drain current to IF volts. The model bench takes it from its code-0
 two-tone run, and the iip2 bench from a one-tone run at -30 dBm and code 8 (the same 9 ns
 length), so that neither uses the IM2 of a two-tone run.
 
-The curvature is large because the switches nearly stop conducting at every LO crossing. In a
-two-tone run of the extracted core at tt, with no mismatch and on samples 1 and 2 (scratch
+On the design before the saturated-switch redesign the curvature was large because the switches
+nearly stopped conducting at every LO crossing. In a two-tone run of that extracted core at tt, with no mismatch and on samples 1 and 2 (scratch
 copies saving every switch finger's current), each pair carries 0.35 to 0.41 mA at its
 crossing instants against 1.61 to 1.66 mA on average, while the common-source node falls at
 about 5 V/ns and its capacitance (about 200 fF per side by that slope) supplies the
@@ -185,6 +185,16 @@ The same bench on 10 samples (``make iip2-mismatch``, note "Corners, crossings a
 reads within 1.4 dB in 7 of them. In the other three the two pairs' curvatures cancel, the quad's
 term falls below the transconductor's, and the model misses by 3.2, 6.7 and 9.4 dB.
 
+These runs and the two below were made on the design before the saturated-switch redesign, with
+0.6 mA of bleed. On the landed design (1.5 mA of bleed, every switch saturated while it
+conducts) the same bench misses. Each pair's quasi-static curvature keeps about its old size
+while the transistors' IIP2 rises in 9 of 10 samples, so the model reads 6 to 17 dB off in
+samples 1 to 6, and the row iip2_model_error misses at 16.5 dB on samples 1 to 4. Three
+attempts are recorded ("IIP2 model attempt 1" to "attempt 3"). A smaller test step leaves the
+curvatures within 15 %, and the transconductor's term alone comes closest, at 8.0 dB. The row
+stands in the pending list with that figure. A model of the quad's IM2 for saturated switches
+would have to follow the RF current within each LO period, which a DC curvature cannot.
+
 Two diagnostic runs on sample 1 (scratch copies, not in the product) complete the picture:
 
 - The transconductor's current at 50 MHz in the two-tone run, summed over the Gm devices, is
@@ -250,9 +260,9 @@ of the circuit is counted at that frequency through the held path. We leave out:
 
 The first two can only add noise, so the mixer's DSB figure is expected above the estimate.
 
-The figures below come from ``signoff sim signoff/mixer.toml noise --corner CORNER -j 2`` on
-25 December 2026, on the extracted core at code 8. Each noise figure is an estimate from
-``.noise`` with the switches held, referred with the conversion gain of the same corner.
+The figures below come from the noise bench in the CI run of 25 December 2026, on the extracted
+core at code 8. Each noise figure is an estimate from ``.noise`` with the switches held,
+referred with the conversion gain of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -266,47 +276,45 @@ The figures below come from ``signoff sim signoff/mixer.toml noise --corner CORN
      - nf_dsb_db
      - nf_dsb_half_pi_db
    * - tt
-     - 4.39 dB
-     - -0.85 dB
-     - 5.24 dB
-     - 10.08 dB
-     - 4.96 dB
-     - 12.21 dB
-     - 10.98 dB
+     - 4.78 dB
+     - 0.22 dB
+     - 4.56 dB
+     - 10.47 dB
+     - 6.03 dB
+     - 12.16 dB
+     - 11.57 dB
    * - ss_cold
-     - 4.82 dB
-     - -0.22 dB
-     - 5.04 dB
-     - 10.18 dB
-     - 5.27 dB
-     - 10.69 dB
-     - 9.68 dB
+     - 5.85 dB
+     - 1.18 dB
+     - 4.67 dB
+     - 11.20 dB
+     - 6.66 dB
+     - 10.87 dB
+     - 10.19 dB
    * - ff_hot
-     - 3.71 dB
-     - -1.14 dB
-     - 4.85 dB
-     - 9.78 dB
-     - 5.01 dB
-     - 13.10 dB
-     - 12.21 dB
+     - 3.44 dB
+     - -1.02 dB
+     - 4.46 dB
+     - 9.51 dB
+     - 5.15 dB
+     - 13.39 dB
+     - 12.87 dB
 
-The conversion gain lies 4.85 to 5.24 dB below the held gain, not the 3.92 dB of π/2, so the
-estimate rose from 11.06 to 12.21 dB at tt and from 12.27 to 13.10 dB at ff_hot against the
-earlier formula (its tt figure rerun the same day, the ff_hot one from the CI run of
-25 December 2026). The earlier formula also scaled the source term by π²/8 and read 0.06
-to 0.08 dB above nf_dsb_half_pi_db. The IF noise of the two held states agrees within
-0.001 %.
+The conversion gain lies 4.47 to 4.67 dB below the held gain, not the 3.92 dB of π/2. Before the
+saturated-switch redesign the ratio was 4.85 to 5.24 dB, and the estimate rose from 11.06 to
+12.21 dB at tt and from 12.27 to 13.10 dB at ff_hot when the measured gain replaced π/2
+(``signoff sim`` runs of 25 December 2026 on that design). The IF noise of the two held states
+agrees within 0.001 %.
 
-The small-signal gain at the pins, 4.96 dB at tt, lies 0.10 dB above the gain row's figure,
-which comes from the two-tone run at -20 dBm per tone. A 25 ns one-tone run at tt read the
-same gain within 0.002 dB over a 20 ns window as over the bench's 4 ns. The bench takes about
-30 s of wall time per corner on two cores, most of it in the transient.
+A 25 ns one-tone run at tt on the earlier design read the same gain within 0.002 dB over a
+20 ns window as over the bench's 4 ns. The bench takes about 30 s of wall time per corner on
+two cores when it runs alone, most of it in the transient.
 
 Agreement with the transistors
 ------------------------------
 
-The figures below are from the signoff run of 25 December 2026 on the extracted core, at tt:
-the benches gm_alone and model for the model, gm_alone for the drains-held transconductor, and
+The figures below are from the CI run of 25 December 2026 on the extracted core, at tt: the
+benches gm_alone and model for the model, gm_alone for the drains-held transconductor, and
 codesweep for the whole mixer on transistors.
 
 .. list-table::
@@ -316,45 +324,40 @@ codesweep for the whole mixer on transistors.
      - Model
      - Transistors
    * - Transconductor alone, code 0
-     - +13.65 dBm
-     - +13.60 dBm
+     - +14.73 dBm
+     - +14.66 dBm
    * - Transconductor alone, code 1 (the model's best)
-     - +23.50 dBm
-     - +23.82 dBm
+     - +23.47 dBm
+     - +23.87 dBm
    * - Whole mixer, code 0 (the calibration)
-     - +3.71 dBm
-     - +3.71 dBm
-   * - Whole mixer, code 4 (the procedure's code on transistors)
-     - +3.98 dBm
-     - +3.56 dBm
-   * - Whole mixer, code 15
-     - +3.86 dBm
+     - +3.20 dBm
+     - +3.20 dBm
+   * - Whole mixer, code 1 (the procedure's code on transistors)
      - +3.43 dBm
+     - +3.45 dBm
+   * - Whole mixer, code 15
+     - +3.41 dBm
+     - +3.44 dBm
 
-Main pair at tt: gm1 14.3 mS, gm3 -0.100 A/V³ per half. The auxiliary half at code 8 gives
-0.48 mS and +0.127 A/V³, and its gm3 moves by only 6 % from code 4 to 12, because the pair sits
-near the peak of its gm3 curve rather than deep in weak inversion. The null therefore lies
-between codes 0 and 1, and the procedure's pedestal puts code 1 just past it.
+Main pair at tt: gm1 14.5 mS, gm3 -0.080 A/V³ per half. The auxiliary half at code 8 gives
+0.30 mS and +0.115 A/V³. With the main devices further from triode than in the first design,
+their gm3 is smaller, and the DAC reference is sixteen units so that the null still sits near
+code 1 (design failure "A wide main pair lost the cancellation").
 
-From code 1 to 15 the model follows the transistors' slope, through the back end's growing
-drive (it loses 0.14 dB and the transistors 0.19 dB). From code 0 to 1 the model gains 0.29 dB and the transistors
-lose 0.09 dB. The transconductor's code-0 term reaches the IF of the whole mixer at about a quarter of
-what the drains-held run gives it, which the model does not take in. Its error
-at the procedure's code is therefore about 0.4 dB at tt, reading high, against the 2 dB row.
-
-In the signoff run of 25 December 2026 (extracted core), model_error reads 0.42 dB at tt,
-0.33 dB at ss_cold and 0.30 dB at ff_hot, and 0.43 to 0.47 dB on the 4 mismatch samples of
-the trim bench. On the model, the procedure returns code 1 at every corner and in every sample,
-because the model's IM3 at codes 4, 8 and 12 rises along a quadratic whose vertex lies below 1.
-On transistors the same three readings bend the other way, so the procedure falls back to the
-least of them and returns code 4. Both choices land within 0.15 dB of the best code, since the
-back end holds IIP3 nearly flat from code 1 to 15.
+Both the model and the transistors gain about 0.24 dB from code 0 to code 1 and stay within
+0.05 dB from code 1 to 15, because the back end holds the mixer's IIP3. model_error reads
+0.017 dB at tt, 0.024 dB at ss_cold and 0.012 dB at ff_hot, and 0.004 to 0.074 dB on the 4
+mismatch samples of the trim bench. The procedure returns code 1 on transistors at every corner
+and in every sample. The model's own procedure returns code 1 or 2, its best code lies at 3 to 7,
+and the project row code_loss_part, the model's loss at the transistors' code, reads 0.020 dB at
+worst (ss_cold).
 
 Under mismatch the project row iip2_model_error compares the model's IIP2 with the two-tone
 IIP2 of the extracted core on the same 4 samples at tt, at most 6 dB with an aim of 3 dB. It
-reads 0.67 to 1.40 dB (section IIP2 under mismatch), and on 10 samples it misses by 3.2 to
-9.4 dB in the three where the pairs' curvatures cancel. Before the quad's own term was taken in,
-the model read 6 to 31 dB above the transistors in 9 of 10 samples on the schematic.
+read 0.67 to 1.40 dB on the design before the saturated-switch redesign, and misses at 16.5 dB
+on the landed design (section IIP2 under mismatch), where it stands in the pending list after
+three recorded attempts. Before the quad's own term was taken in, the model read 6 to 31 dB
+above the transistors in 9 of 10 samples on the schematic of the first design.
 
 Cost
 ----

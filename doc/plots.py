@@ -117,7 +117,7 @@ def code_data(build):
 def corner_data(build):
     groups = []
     for config, corners in (("mixer", CORNERS), ("crossings", CROSSINGS)):
-        logs = [run_log(build, config, "twotone", corner, "post.log") for corner in corners]
+        logs = [run_log(build, config, "twotone", corner, "command.log") for corner in corners]
         groups.append({
             "corners": corners,
             "gain": [log.value("gain_db") for log in logs],
@@ -181,9 +181,9 @@ def plot_corners(data, path):
     styles = (("o", "C0"), ("D", "C3"))
 
     start = 0
-    for group, (marker, color) in zip(groups, styles):
+    for group, (marker, color), kind in zip(groups, styles, ("sign-off corners", "crossings")):
         where = range(start, start + len(group["corners"]))
-        label = group["logs"][0].netlist
+        label = f"{kind}, {group['logs'][0].netlist}"
         gain.plot(where, group["gain"], marker, color=color, markersize=7, label=label)
         iip3.plot(where, group["iip3"], marker, color=color, markersize=7, label=label)
         start += len(group["corners"])

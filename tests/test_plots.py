@@ -33,9 +33,9 @@ def build(tmp_path):
     write_log(spec / "gm_alone" / "tt", "command.log",
               {"best_code": 1, "transistor_iip3_code0_dbm": "13.6", "transistor_iip3_best_dbm": "23.8"})
     for corner in ("tt", "ss_cold", "ff_hot"):
-        write_log(spec / "twotone" / corner, "post.log", {"gain_db": "4.9", "iip3_dbm": "3.5", "im3_side_high": 0})
+        write_log(spec / "twotone" / corner, "command.log", {"gain_db": "4.9", "iip3_dbm": "3.5", "im3_side_high": 0})
     for corner in ("ss_hot", "ff_hot_low", "ff_cold"):
-        write_log(tmp_path / "build" / "signoff" / "crossings" / "spec" / "twotone" / corner, "post.log",
+        write_log(tmp_path / "build" / "signoff" / "crossings" / "spec" / "twotone" / corner, "command.log",
                   {"gain_db": "3.5", "iip3_dbm": "3.2"}, cells=SCHEMATIC)
     sweep = {}
     for pin in range(-35, 0, 5):

@@ -25,53 +25,60 @@ and the IF followers sit in isolated p-wells.
 
 Rows of `signoff/mixer.toml` are measured on the extracted core: mixer_gm, mixer_quad,
 mixer_load and mixer_trim_dac from their drawn layout (capacitance extraction), with
-mixer_bias, mixer_lo_buffer and mixer_if_buffer from the schematic. Rows of
-`signoff/crossings.toml` are measured on the schematic. Every figure below comes from the CI
-run of a clean clone (`.ci/run`, empty HOME) on 25 December 2026. Rows judged at every corner
+mixer_bias, mixer_lo_buffer and mixer_if_buffer from the schematic, and so are the rows of
+`signoff/crossings.toml`. Every transient starts from the settled state of the AC-coupled gates
+with the LO running. Every figure below comes from the CI run of a clean clone (`.ci/run`, empty
+HOME) on 25 December 2026. Rows judged at every corner
 give the worst of tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C,
 bcs passives). The crossings add ss_hot (ss, 1.08 V, 85 C, bcs), ff_hot_low (ff, 1.08 V,
 85 C, bcs) and ff_cold (ff, 1.32 V, -40 C, wcs).
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain at tt | at least 3 dB | 4.86 dB | tt | extracted core | met |
-| Conversion gain, every corner (also the extracted-core row) | at least 3 dB | 4.86 dB | tt | extracted core | met |
-| Conversion gain where the ranges cross | at least 3 dB | 3.31 dB | ff_hot_low | schematic | met |
-| IIP3 at the procedure's code, every corner | at least 0 dBm | +2.03 dBm | ss_cold | extracted core | met |
-| IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +3.25 dBm | tt | extracted core | met |
-| IIP3 after trim, extracted core | at least -1 dBm | +3.56 dBm | tt | extracted core | met |
-| IIP3 gain over the auxiliary pair disabled | at least 3 dB | -0.14 dB | tt | extracted core | missed, out of reach |
-| The same, transconductor alone | none | +9.85 dB (model), +10.2 dB (transistors) | tt | model, extracted mixer_gm | printed |
-| Input 1 dB compression | at least -10 dBm | -7.06 dBm | ss_cold | extracted core | met |
-| Code loss, every corner | at most 1 dB | 0.00 dB | every corner | model | met |
-| Code loss, 10 mismatch samples | at most 1 dB | 0.00 dB | every sample | model | met |
-| Code loss on transistors | at most 1 dB | 0.14 dB | tt | extracted core | met |
-| Model against transistors at the procedure's code | at most 2 dB | 0.42 dB | tt | model, extracted core | met |
-| Model's transconductor, best code over code 0 | at least 6 dB | 9.85 dB | tt | model | met |
-| Model's transconductor against mixer_gm, drains held | at most 1 dB | 0.32 dB | tt | model, extracted mixer_gm | met |
-| Supply power, LO running | at most 12 mW | 11.39 mW | tt | extracted core | met |
-| Least Vds - Vdsat of Gm and quad, at rest | at least 0 mV | +48.2 mV | ss_cold | extracted core | met |
-| Main devices at rest, every corner and crossing | at least 0 mV | +2.98 mV | ss_hot | schematic | met |
-| Quad switches at rest, every corner and crossing | at least 0 mV | +99.7 mV | ff_hot_low | schematic | met |
-| LO at the quad gates | at least 0.3 V | 0.348 V | ff_hot_low | schematic | met |
-| Follower sink margin | at least 0 mV | +75.9 mV | ss_hot | schematic | met |
-| Peak Vgs, Vgd, Vgb of every lv MOS | at most 1.65 V | 1.45 V | ff_cold | schematic | met |
-| IIP2 of the extracted core, no mismatch | at least 45 dBm | +72.1 dBm | tt | extracted core | met |
-| IIP2 under mismatch, 10 samples (stretch) | at least 35 dBm | +57.0 dBm | tt | model | met |
-| IIP2 under mismatch on transistors | none | +36.1 dBm | tt | schematic (`make iip2-mismatch`) | printed |
-| DSB noise figure, estimate (stretch) | at most 12 dB | 12.27 dB | ff_hot | model on the extracted core's .noise | missed |
+| Conversion gain at tt | at least 3 dB | 5.92 dB | tt | extracted core | met |
+| Conversion gain, every corner (also the extracted-core row) | at least 3 dB | 5.07 dB | ff_hot | extracted core | met |
+| Conversion gain where the ranges cross, code 8 | at least 3 dB | 3.74 dB | ss_hot | extracted core | met |
+| The same at code 1, the procedure's code at tt | at least 3 dB | 3.66 dB | ss_hot | extracted core | met |
+| IIP3 at the procedure's code, every corner | at least 0 dBm | +1.86 dBm | ss_cold | extracted core | met |
+| IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +3.40 dBm | tt | extracted core | met |
+| IIP3 after trim, extracted core | at least -1 dBm | +3.45 dBm | tt | extracted core | met |
+| IIP3 gain over the auxiliary pair disabled | at least 3 dB | +0.25 dB | tt | extracted core | missed, out of reach |
+| The same, transconductor alone | none | +8.74 dB (model), +9.21 dB (transistors) | tt | model, extracted mixer_gm | printed |
+| Input 1 dB compression | at least -10 dBm | -8.19 dBm | ss_cold | extracted core | met |
+| Code loss, every corner | at most 1 dB | 0.013 dB | every corner | model | met |
+| Code loss, 10 mismatch samples | at most 1 dB | 0.019 dB | every sample | model | met |
+| Model's loss at the code found on transistors | at most 1 dB | 0.020 dB | ss_cold | model | met |
+| Code loss on transistors | at most 1 dB | 0.014 dB | tt | extracted core | met |
+| Model against transistors at the procedure's code | at most 2 dB | 0.024 dB | ss_cold | model, extracted core | met |
+| Model's transconductor, best code over code 0 | at least 6 dB | 8.74 dB | tt | model | met |
+| Model's transconductor against mixer_gm, drains held | at most 1 dB | 0.40 dB | tt | model, extracted mixer_gm | met |
+| Supply power, LO running | at most 12 mW | 11.64 mW | tt | extracted core | met |
+| Least Vds - Vdsat, LO running, RF at rest (every Gm device, each switch while it carries more than half its pair's current) | at least 0 mV | +87.4 mV | ss_cold | extracted core | met |
+| The same, every corner and crossing | at least 0 mV | +64.5 mV | ss_hot | extracted core | met |
+| Main devices at rest, LO at its mean, every corner and crossing | at least 0 mV | +8.2 mV | ss_hot | extracted core | met |
+| Quad switches at rest, LO at its crossing, every corner and crossing | at least 0 mV | +431.8 mV | ff_hot_low | extracted core | met |
+| LO at the quad gates | at least 0.3 V | 0.345 V | ss_hot | extracted core | met |
+| Follower sink margin | at least 0 mV | +117.6 mV | ss_cold | extracted core | met |
+| Peak Vgs, Vgd, Vgb of every lv MOS | at most 1.65 V | 1.39 V | ff_cold | extracted core | met |
+| IIP2 of the extracted core, no mismatch | at least 45 dBm | +70.3 dBm | tt | extracted core | met |
+| IIP2 under mismatch, 10 samples (stretch) | at least 35 dBm | +45.8 dBm | tt | model | met |
+| Model's IIP2 against the transistors, 4 samples | at most 6 dB | 16.5 dB | tt | model, extracted core | missed after three attempts |
+| DSB noise figure, estimate (stretch) | at most 12 dB | 13.39 dB | ff_hot | model on the extracted core's .noise and conversion gain | missed |
 | Trim DAC monotonic, 10 mismatch samples | monotonic | every sample | tt | extracted core | met |
 | mixer_gm transconductance, drains held | at least 10.4 mS | 11.72 mS | ff_hot | extracted mixer_gm | met |
 | mixer_quad current gain | at least 0.56 | 0.626 | ff_hot | extracted mixer_quad | met |
-| mixer_load IF pole | at least 0.6 GHz | 0.712 GHz | ss_cold | extracted mixer_load | met |
+| mixer_load IF pole | at least 0.6 GHz | 0.780 GHz | ss_cold | extracted mixer_load | met |
 | mixer_trim_dac monotonic | monotonic | every corner | every corner | extracted mixer_trim_dac | met |
 
 The noise figure is an estimate from `.noise` with the switches held in each state, because
 ngspice has no periodic noise analysis. The cancellation row is out of reach in this
 topology: the back end's IM3 at the switches' common source sets IIP3, and three recorded
-attempts are in doc/cancellation/. The model's IIP2 reads 6 to 31 dB above the transistors in
-9 of 10 samples on the schematic, so the stretch row iip2_model is optimistic. Every open item
-stands in `signoff/pending` with its figure and reason.
+attempts are in doc/cancellation/. The model's IIP2 misses the transistors by up to 16.5 dB
+now that the switches stay saturated, and that row stands after three recorded attempts in
+doc/iip2_model_error/; on transistors the least of 10 mismatch samples reads +47.5 dBm. At
+-20 dBm per tone the switch pairs' current touches zero at the two-tone envelope's peaks at tt
+and ss_cold, and that IM3 is in the measured IIP3. Every open item stands in `signoff/pending`
+with its figure and reason.
 
 The datasheet in doc/ ("Datasheet") holds the same figures with the run behind each, and its
 plots. The design notes give the error and noise model ("Error and noise model"), the design
