@@ -15,7 +15,9 @@ T {main device: 2 mA at gm/Id near 6.5, negative gm3} 200 420 0 0 0.25 0.25 {}
 T {auxiliary device, weak inversion at 10 to 25 uA} 720 420 0 0 0.25 0.25 {}
 T {replica of one auxiliary device,
 diode fed by IAUX, drawn in the auxiliary array} 960 660 0 0 0.25 0.25 {}
-T {bleed, 12 times the 50 uA master: 0.6 mA} 1240 420 0 0 0.25 0.25 {}
+T {bleed, 12 times the 125 uA master: 1.5 mA, so
+the switches and load carry a quarter of the
+main current} 1240 420 0 0 0.25 0.25 {}
 N 230 70 230 50 {lab=RF_P}
 N 230 130 230 150 {lab=RF_N}
 N 850 70 850 50 {lab=RF_P}
