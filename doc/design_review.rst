@@ -121,8 +121,8 @@ Findings F1 to F7 and G1 to G6
 F1 to F7 come from the review of the first cut on transistors, which ran its netlists and
 diagnostic copies of the two-tone deck. G1 to G6 come from the review of the revised plan.
 The runs named below were made on 25 December 2026. Rows of signoff/mixer.toml are on the
-extracted core (the four drawn cells extracted, the rest from the schematic), and rows of
-signoff/crossings.toml on the schematic.
+extracted core (the four drawn cells extracted, the rest from the schematic), and so are the
+rows of signoff/crossings.toml since the fix of K1.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ Each cell has its own configuration of kind analog (signoff/CELL.toml) with the 
 deck, LVS, extraction and one row from a leaf bench of that cell alone. The mixer's
 configuration simulates the four cells from their extracted netlists, so every row of
 signoff/mixer.toml is measured on the extracted core with mixer_bias, mixer_lo_buffer and
-mixer_if_buffer from the schematic. The crossings stay on the schematic.
+mixer_if_buffer from the schematic. signoff/crossings.toml does the same.
 
 Floorplans
 ----------
