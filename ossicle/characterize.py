@@ -238,7 +238,7 @@ def mixer_model(header_text, netlist, folder, pin):
 # QUAD COMMUTATION UNDER MISMATCH
 
 PAIRS = ("gm_p", "gm_n")
-TAIL_STEP = 400e-6  # A sunk at each Gm drain, a little above one tone of the tail
+TAIL_STEP = 400e-6  # A sunk at each Gm drain; 100 uA moved the curvatures by under 15 % (IIP2 model attempt 2)
 SHORT_STOP = "9n"
 SHORT_WINDOW = 4e-9  # nine LO periods
 
