@@ -72,7 +72,8 @@ core, 1,416 s beside it, with the four drawn cells' configurations. The run befo
 took 1,355 s. The added cost is the crossings on the extracted core at six corners (the headroom
 bench with its settled transients, two-tone runs at two codes, the stress and leaf benches), the
 iip2 bench on 4 samples, the noise bench's one-tone runs and the settling runs in front of every
-transient. The last minutes of the run had a ``make pinsweep`` beside them.
+transient. The last minutes of the run had a ``make pinsweep`` beside them. A second run on the
+final commit, with nothing beside it, took 2,224 s, with every verdict and figure the same.
 
 Nothing was moved out of CI in this change, because each of these benches carries a row. The
 CI time stands in the pending list as ``ci_time``. The cheapest cuts are the headroom bench's
