@@ -40,18 +40,26 @@ test: deps
 sim: deps netlists layout
 	signoff sim signoff/mixer.toml twotone --corner tt
 
-# Output levels against input power at code 8, for the datasheet's plot
+# Output levels against input power at the part's code, at tt and at ss_cold, for the datasheet's
+# plot of IIP3 against level
 pinsweep: deps netlists layout
-	signoff sim signoff/mixer.toml pinsweep --corner tt
+	signoff sim signoff/mixer.toml pinsweep --corner tt,ss_cold
 
-# Every configuration at once, each in its own folder, then their reports in order
+# Every configuration, each in its own folder, then their reports in order. The drawn leaves run
+# first, two cores each. Then the mixer runs two bench processes of three ngspice runs each
+# (OSSICLE_RUNS) beside the crossings' two single runs, so at most 8 runs share the 8 cores.
+LEAF_CONFIGS := $(filter-out signoff/mixer.toml signoff/crossings.toml,$(CONFIGS))
+
 signoff: deps netlists layout
 	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.log
-	@for config in $(CONFIGS); do \
+	@for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; wait; \
-	failed=0; \
+	  ( OSSICLE_RUNS=1 signoff run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@( OSSICLE_RUNS=3 signoff run -j 2 signoff/mixer.toml > build/logs/mixer.log 2>&1; echo $$? > build/logs/mixer.status ) & \
+	( OSSICLE_RUNS=1 signoff run -j 2 signoff/crossings.toml > build/logs/crossings.log 2>&1; echo $$? > build/logs/crossings.status ) & \
+	wait
+	@failed=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/logs/$$name.log; \

@@ -11,7 +11,7 @@ vtrim1 TRIM1 0 {vdd*bit1}
 vtrim2 TRIM2 0 {vdd*bit2}
 vtrim3 TRIM3 0 {vdd*bit3}
 
-xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC VB_T IB_LO mixer_bias
 xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
 
 * auxiliary replica of mixer_gm as the load

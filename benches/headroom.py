@@ -3,12 +3,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ossicle import sim  # noqa: E402
+from ossicle import characterize, sim  # noqa: E402
 
 CELLS = {"mixer_gm": "xgm", "mixer_quad": "xquad"}
 MAIN_GATES = {"gp", "gn"}
 SWITCH_GATES = {"qp", "qn"}
-CODE = 8
+BLEED_GATE = "bg"
+CODE = sim.PART_CODE
 SMALL_PIN = -20.0
 LARGE_PIN = -10.0
 SHARE_LOW = 0.1
@@ -18,6 +19,7 @@ IDLE = 10e-9  # LO alone: 11 LO periods after settling
 TWOTONE = 20e-9  # one whole envelope period of the two tones
 ONE_TONE = 4e-9
 OFF_MASK = 10.0  # V added to a switch's margin while it carries half its pair's current or less
+TROUGH_CORNERS = ("ss_cold", "ff_hot_low")  # where the datasheet and the pending list read the troughs
 
 
 def devices(netlist, cells=CELLS):
@@ -34,19 +36,14 @@ def devices(netlist, cells=CELLS):
     return found
 
 
-def pair_fingers(found, source, drain):
-    """Switch fingers between one Gm node and one IF node, in either orientation."""
-    return [path for _, path, nets in found
-            if nets[1] in SWITCH_GATES and {nets[0], nets[2]} == {source, drain}]
+def switch_pairs(groups):
+    """Each switch finger with the fingers of its own side and of the other side of its pair.
 
-
-def switch_pairs(found):
-    """Each switch finger with the fingers of its own side and of the other side of its pair."""
+    groups is characterize.switch_fingers of the netlist.
+    """
     sides = {}
-    for source in ("gm_p", "gm_n"):
-        to_p, to_n = pair_fingers(found, source, "ifl_p"), pair_fingers(found, source, "ifl_n")
-        if not to_p or not to_n:
-            raise sim.SimulationError(f"no switch pair found on {source.upper()}")
+    for pair in characterize.PAIRS:
+        to_p, to_n = groups[(pair, "ifl_p")], groups[(pair, "ifl_n")]
         for path in to_p:
             sides[path] = (to_p, to_n)
         for path in to_n:
@@ -72,13 +69,18 @@ def margin_lines(gm_devices, switches, sides, start, stop):
     return lines
 
 
-def window_lines(found, start, stop):
+def window_lines(groups, start, stop):
     """Share of the time in which both switches of the GM_P pair carry more than 10 % of its current."""
-    side_p = " + ".join(f"abs({path}[ids])" for path in pair_fingers(found, "gm_p", "ifl_p"))
-    side_n = " + ".join(f"abs({path}[ids])" for path in pair_fingers(found, "gm_p", "ifl_n"))
+    side_p = " + ".join(f"abs({path}[ids])" for path in groups[("gm_p", "ifl_p")])
+    side_n = " + ".join(f"abs({path}[ids])" for path in groups[("gm_p", "ifl_n")])
     return [f"let share_gm_p = ({side_p})/({side_p} + {side_n})",
             f"let both = (share_gm_p gt {SHARE_LOW}) and (share_gm_p lt {1 - SHARE_LOW})",
             f"meas tran window_share avg both from={start:g} to={stop:g}"]
+
+
+def current(log, fingers):
+    """Sum of |ids| of these fingers in an operating-point log."""
+    return sum(abs(sim.measured(log, f"{path}[ids]")) for path in fingers)
 
 
 def worst(log, labels, prefix):
@@ -89,18 +91,18 @@ def worst(log, labels, prefix):
     return label, lows[label]
 
 
-def dynamic_margin(header_text, netlist, found, pin, tones, window, folder):
+def dynamic_margin(header_text, netlist, found, groups, pin, tones, window, folder):
     """Least margin of the Gm devices and of the conducting switches over one settled window."""
     gm_devices = [item for item in found if item[0].startswith("xgm.")]
     switches = [item for item in found if item[2][1] in SWITCH_GATES]
     stop = START + window
     deck = sim.running_deck(header_text, netlist, CODE, pin, folder, tones=tones, stop=f"{stop * 1e9:g}n", power=False)
-    lines = margin_lines(gm_devices, switches, switch_pairs(found), START, stop)
+    lines = margin_lines(gm_devices, switches, switch_pairs(groups), START, stop)
     lines += ["let ifl = v(xdut.ifl_p)-v(xdut.ifl_n)",
               f"meas tran ifl_peak max ifl from={START:g} to={stop:g}",
               f"meas tran ifl_trough min ifl from={START:g} to={stop:g}",
               "let gate_offset = v(xdut.xquad.qp) - v(xdut.vb_quad)",
-              *window_lines(found, START, stop),
+              *window_lines(groups, START, stop),
               f"meas tran gate_offset_mean avg gate_offset from={START:g} to={stop:g}"]
     lines[0] += " v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xquad.qp) v(xdut.vb_quad)"
     log = sim.run(sim.with_control(deck, lines), folder, "tran")
@@ -112,28 +114,36 @@ def dynamic_margin(header_text, netlist, found, pin, tones, window, folder):
 
 def main():
     paths = sim.environment()
+    corner = sim.corner()
     header_text = sim.header(paths["SIGNOFF_HEADER"])
     netlist = paths["SIGNOFF_NETLIST"]
     found = devices(netlist)
+    groups = characterize.switch_fingers(netlist)
     main_devices = [item for item in found if item[2][1] in MAIN_GATES]
     switches = [item for item in found if item[2][1] in SWITCH_GATES]
     main_p = [path for _, path, nets in main_devices if "gm_p" in (nets[0], nets[2])]
-    if not main_devices or not switches or not main_p:
-        raise sim.SimulationError("no main device or switch found by its gate net")
+    bleed = [path for label, path, nets in found
+             if label.startswith("xgm.") and nets[1] == BLEED_GATE and path.endswith("_pmos")]
+    if not main_devices or not switches or not main_p or not bleed:
+        raise sim.SimulationError("no main device, bleed device or switch found by its gate net")
 
     # AT REST, LO AT ITS MEAN
     deck = sim.twotone_deck(header_text, netlist, CODE, -200.0, tones=1, stop="9n", power=False)
-    lines = ["op", *(f"print {path}[vsat]" for _, path, _ in found), *(f"print {path}[ids]" for path in main_p)]
+    carrying = [*main_p, *bleed, *(path for fingers in groups.values() for path in fingers)]
+    lines = ["op", *(f"print {path}[vsat]" for _, path, _ in found), *(f"print {path}[ids]" for path in carrying)]
     log = sim.run(sim.with_control(deck, lines), paths["SIGNOFF_DIR"] / "rest", "op")
     margins = {label: sim.measured(log, f"{path}[vsat]") for label, path, _ in found}
-    main_current = sum(abs(sim.measured(log, f"{path}[ids]")) for path in main_p)
-    print(f"main_current_ma = {1000 * main_current:.3f}")
+    print(f"main_current_ma = {1000 * current(log, main_p):.3f}")
+    print(f"bleed_current_ma = {1000 * current(log, bleed):.3f}")
+    for pair in characterize.PAIRS:
+        for side in ("ifl_p", "ifl_n"):
+            print(f"pair_{pair}_{side}_ma = {1000 * current(log, groups[(pair, side)]):.3f}")
     print(f"sat_main_mv = {1000 * min(margins[label] for label, _, _ in main_devices):.2f}")
     print(f"sat_quad_mv = {1000 * min(margins[label] for label, _, _ in switches):.2f}")
 
     # LO RUNNING, RF AT REST
     (gm_label, gm_low), (quad_label, quad_low), _, offset, window = dynamic_margin(
-        header_text, netlist, found, -200.0, 1, IDLE, paths["SIGNOFF_DIR"] / "idle")
+        header_text, netlist, found, groups, -200.0, 1, IDLE, paths["SIGNOFF_DIR"] / "idle")
     label, low = (gm_label, gm_low) if gm_low <= quad_low else (quad_label, quad_low)
     print(f"sat_margin_mv = {1000 * low:.2f}")
     print(f"sat_worst_device_{label.replace('.', '_')} = {1000 * low:.2f}")
@@ -142,10 +152,12 @@ def main():
     print(f"quad_gate_offset_mv = {1000 * offset:.2f}")
     print(f"commutation_pct = {100 * window:.2f}")
 
-    # TROUGHS UNDER SIGNAL, PRINTED
+    # TROUGHS UNDER SIGNAL
+    if corner not in TROUGH_CORNERS:
+        return
     for name, pin, tones, window in (("twotone", SMALL_PIN, 2, TWOTONE), ("large", LARGE_PIN, 1, ONE_TONE)):
         (gm_label, gm_low), (_, quad_low), swing, _, _ = dynamic_margin(
-            header_text, netlist, found, pin, tones, window, paths["SIGNOFF_DIR"] / name)
+            header_text, netlist, found, groups, pin, tones, window, paths["SIGNOFF_DIR"] / name)
         print(f"{name}_gm_margin_mv = {1000 * gm_low:.2f}")
         print(f"{name}_worst_device_{gm_label.replace('.', '_')} = {1000 * gm_low:.2f}")
         print(f"{name}_quad_margin_mv = {1000 * quad_low:.2f}")

@@ -1,16 +1,20 @@
 * IF follower gain, swing and sink headroom
 
-* 0.56 mA peak gives about 0.2 V peak per side on the 375 ohm load
-.param isig=0.56m
+* 0.56 mA peak gives about 0.2 V peak per side on the 375 ohm load. The DC is the quad's rest
+* current per side in the mixer at the part's code, about 0.37 mA at tt (the main current less the
+* bleed; the headroom bench prints each switch pair's current at rest). Below the trough the ideal
+* source would take current out of the load, which the quad cannot; the sink margin is read at the
+* other extreme, where the load carries the DC and the peak.
+.param irest=0.37m isig=0.56m
 
 vdd VDD 0 {vdd}
 iref VDD IREF 50u
 
-xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC VB_T IB_LO mixer_bias
 
 * QUAD OUTPUT CURRENT, ANTIPHASE
-iflp IFL_P 0 sin(1.4m {isig} 250meg)
-ifln IFL_N 0 sin(1.4m {-isig} 250meg)
+iflp IFL_P 0 sin({irest} {isig} 250meg)
+ifln IFL_N 0 sin({irest} {-isig} 250meg)
 xload VDD 0 IFL_P IFL_N mixer_load
 
 * The buffer has a supply branch of its own so that its current can be read.

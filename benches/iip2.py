@@ -3,21 +3,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ossicle import characterize, model, sim, tones  # noqa: E402
+from ossicle import characterize, model, sim  # noqa: E402
 
 PIN = -20.0
-CODE = 8
+CODE = sim.PART_CODE
 GAIN_PIN = -30.0  # one tone for the conversion, well inside the linear range
 LO_HZ = 2.25e9
 
 
 def conversion(header_text, netlist, gm, folder):
-    """IF volts at the load per ampere of the model's differential drain current, one tone at code 8."""
-    deck = sim.running_deck(header_text, netlist, CODE, GAIN_PIN, folder, tones=1, stop=characterize.SHORT_STOP, power=False)
-    sim.run(deck, folder, "gain")
-    wave = tones.read_waveform(Path(folder) / "wave.txt")
-    output = tones.phasor(wave["time"], wave["ifd"], 0.25e9, characterize.START, characterize.SHORT_WINDOW)
-    return abs(output) / abs(gm.response(model.emf_per_tone(GAIN_PIN)).fundamental)
+    """IF volts at the load per ampere of the model's differential drain current, one tone at the part's code."""
+    tone = sim.one_tone(header_text, netlist, CODE, GAIN_PIN, folder, characterize.START, characterize.SHORT_WINDOW, name="gain")
+    return abs(tone["if"]) / abs(gm.response(model.emf_per_tone(GAIN_PIN)).fundamental)
 
 
 def main():

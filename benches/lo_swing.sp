@@ -9,14 +9,22 @@ vlon LOSN 0 pwl(0 0 20p -0.3 202.2222222p -0.3 242.2222222p 0.3 424.4444444p 0.3
 rlop LOSP LO_P 50
 rlon LOSN LO_N 50
 
-xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC VB_T IB_LO mixer_bias
 
 * The buffer has a supply branch of its own so that its current can be read.
 vlosupply VDD VDD_LO 0
-xlo VDD_LO 0 LO_P LO_N LOB_P LOB_N VB_N mixer_lo_buffer
+xlo VDD_LO 0 LO_P LO_N LOB_P LOB_N VB_T IB_LO mixer_lo_buffer
 
 * QUAD ON ITS REAL TRANSCONDUCTOR AND LOAD, RF AT REST
-xdac VDD 0 0 0 0 VDD VB_DAC IAUX mixer_trim_dac
+* the part's code on the DAC pins
+.include "spice/part.spice"
+.param bit0={part_code-2*floor(part_code/2)} bit1={floor(part_code/2)-2*floor(part_code/4)}
+.param bit2={floor(part_code/4)-2*floor(part_code/8)} bit3={floor(part_code/8)}
+vtrim0 TRIM0 0 {vdd*bit0}
+vtrim1 TRIM1 0 {vdd*bit1}
+vtrim2 TRIM2 0 {vdd*bit2}
+vtrim3 TRIM3 0 {vdd*bit3}
+xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
 xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
 rrfp RF_P 0 50
 rrfn RF_N 0 50

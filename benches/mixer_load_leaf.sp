@@ -1,6 +1,7 @@
 * IF load leaf bench, DC resistance and IF pole per side
 
-.param iload=0.7m
+* the quad's rest current per side in the mixer at the part's code and tt
+.param iload=0.37m
 
 vdd VDD 0 {vdd}
 
@@ -12,8 +13,8 @@ xload VDD 0 IFL_P IFL_N mixer_load
 
 .control
 op
-let load_r_p_ohm = (v(vdd) - v(ifl_p))/0.7e-3
-let load_r_n_ohm = (v(vdd) - v(ifl_n))/0.7e-3
+let load_r_p_ohm = (v(vdd) - v(ifl_p))/0.37e-3
+let load_r_n_ohm = (v(vdd) - v(ifl_n))/0.37e-3
 print load_r_p_ohm load_r_n_ohm
 
 ac dec 100 10meg 100g

@@ -3,14 +3,17 @@
 vsupply VDD 0 {vdd}
 
 * GM SINKS
-igmp GMSP 0 dc 1.4m sin(1.4m 0.2m 2.5g)
-igmn GMSN 0 dc 1.4m sin(1.4m -0.2m 2.5g)
+* 0.37 mA per side is the quad's rest current in the mixer at the part's code and tt, the main
+* current less the bleed.
+igmp GMSP 0 dc 0.37m sin(0.37m 0.2m 2.5g)
+igmn GMSN 0 dc 0.37m sin(0.37m -0.2m 2.5g)
 vgmp GM_P GMSP 0
 vgmn GM_N GMSN 0
 
 * IF NODES HELD
-vifp IFL_P 0 0.6
-vifn IFL_N 0 0.6
+* at the load's rest level in the mixer, about 0.13 V under the supply
+vifp IFL_P 0 {vdd-0.13}
+vifn IFL_N 0 {vdd-0.13}
 
 * LO BUFFER OUTPUT
 * A 2.25 GHz trapezoid, 40 ps edges and 0.8 V peak-to-peak EMF per side, starting at its mean, through 290 ohm

@@ -6,13 +6,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ossicle import model, sim  # noqa: E402
 
-CODE = 8
+CODE = sim.PART_CODE
 PIN = -30.0
-TONE_STOP = "9n"
 
 # The quad gates are AC-coupled, so the switches are held by forcing their gate nets about
 # VB_QUAD. The header selects KLU, which does not run .noise, so this deck takes the sparse solver.
-NOISE_DECK = """* IF noise with the switches held each way, code 8
+NOISE_DECK = """* IF noise with the switches held each way, at the part's code
 {header}
 .include "{netlist}"
 .include "{top}"
@@ -52,18 +51,6 @@ cnextn IF_N 0 0.5p
 .end
 """
 
-TONE_CONTROL = [
-    "save v(if_p) v(if_n) v(rf_p) v(rf_n) v(rfsp) v(rfsn)",
-    "run",
-    "let ifd = v(if_p)-v(if_n)",
-    "let rfd = v(rf_p)-v(rf_n)",
-    "let emfd = v(rfsp)-v(rfsn)",
-    "linearize ifd rfd emfd",
-    "set wr_singlescale",
-    "set wr_vecnames",
-    "wrdata wave.txt ifd rfd emfd",
-]
-
 
 def noise_steps():
     """Each held state's IF noise, and its gain at 250 MHz from the EMF and from the pins."""
@@ -87,12 +74,6 @@ def held_noise(header_text, netlist, folder):
     return Path(folder) / "noise.log"
 
 
-def one_tone(header_text, netlist, folder):
-    deck = sim.running_deck(header_text, netlist, CODE, PIN, folder, tones=1, stop=TONE_STOP, power=False)
-    sim.run(sim.with_control(deck, TONE_CONTROL), folder, "tone")
-    return Path(folder) / "wave.txt"
-
-
 def main():
     paths = sim.environment()
     work = paths["SIGNOFF_DIR"]
@@ -102,10 +83,10 @@ def main():
     # HELD NOISE AND CONVERSION GAIN, SAME CORNER
     with ThreadPoolExecutor(2) as pool:
         noise_job = pool.submit(held_noise, header_text, netlist, work / "noise")
-        tone_job = pool.submit(one_tone, header_text, netlist, work / "tone")
-        noise_log, tone_wave = noise_job.result(), tone_job.result()
+        tone_job = pool.submit(sim.one_tone, header_text, netlist, CODE, PIN, work / "tone", model.TONE_START, model.TONE_WINDOW)
+        noise_log, tone = noise_job.result(), tone_job.result()
 
-    for name, value in model.noise_figures(noise_log, tone_wave).items():
+    for name, value in model.noise_figures(noise_log, tone).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ossicle import sim  # noqa: E402
 
-CODE = 8
+CODE = sim.PART_CODE
 POWERS = range(-35, 0, 5)  # dBm per tone, -35 to -5
 WORKERS = 4  # ngspice runs at once, each in its own folder on one thread
 
@@ -28,6 +28,7 @@ def main():
         return figures_at(header_text, paths["SIGNOFF_NETLIST"], pin, paths["SIGNOFF_DIR"] / f"pin_{label(pin)}")
 
     # EVERY INPUT POWER AT THIS CORNER
+    print(f"code = {CODE}")
     with ThreadPoolExecutor(WORKERS) as pool:
         for pin, figures in zip(POWERS, pool.map(one, POWERS)):
             name = f"pin_{label(pin)}"

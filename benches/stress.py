@@ -7,7 +7,7 @@ from ossicle import sim  # noqa: E402
 
 INSTANCES = {"mixer_bias": "xbias", "mixer_trim_dac": "xdac", "mixer_gm": "xgm", "mixer_quad": "xquad",
              "mixer_lo_buffer": "xlo", "mixer_if_buffer": "xif"}
-CODE = 8
+CODE = sim.PART_CODE
 PIN = -20.0
 
 

@@ -15,7 +15,7 @@ def main():
     paths = sim.environment()
     header_text = sim.header(paths["SIGNOFF_HEADER"])
     folder = paths["SIGNOFF_DIR"]
-    code = float(os.environ.get("SIGNOFF_CODE", "8"))
+    code = float(os.environ.get("SIGNOFF_CODE", str(sim.PART_CODE)))
     if not code.is_integer() or not 0 <= code <= 15:
         raise sim.SimulationError(f"trim code {code:g} is not one of 0 to 15")
     code = int(code)

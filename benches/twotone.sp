@@ -1,7 +1,8 @@
-* Two-tone conversion at code 8
+* Two-tone conversion at the part's code; the bench sets the run's code and input level
 .include ../spice/mixer.spice
 
-.param code=8 pin=-20
+* ossicle.sim.twotone_deck replaces the next line with each run's code and input level
+.param code=0 pin=-20
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 * EMF amplitude per side for pin dBm available per tone into 100 ohm differential

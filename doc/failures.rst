@@ -336,3 +336,82 @@ On the extracted core lo_swing failed with "timestep too small" at exactly 8 ns 
 corner. The LO sources repeat every 444.444 ps, so their 18th period ends within a femtosecond
 of the run's stop time, and KLU could not take a step that short. The run now stops at
 8.1 ns, and its window is unchanged.
+
+Bleed reference sink and LO tail in triode at 1.08 V
+----------------------------------------------------
+
+The review of the saturated-switch design found the bleed reference sink (XMN3 of mixer_bias)
+and the LO tail (XMT of mixer_lo_buffer) in triode at every 1.08 V condition. The new bias
+bench reproduced it before any change: -6.3 mV on the tail at tt, -83.9 mV at ss_cold,
+-143.7 mV on XMN3 at ss_hot and -84.3 mV at ff_hot_low (``signoff sim signoff/crossings.toml
+bias``, extracted core, code 1, 25 December 2026). The bleed master needed 0.94 to 1.00 V of
+VSG at 0.5 um, which left XMN3 0.14 to 0.20 V of drain, and the LO gates sat at three quarters
+of VDD, about 0.7 V of pair VGS above a tail at 10 uA/sq.
+
+The fix has three parts:
+
+- The bleed devices in mixer_gm and their master are 0.25 um long, so the master's VSG is
+  about 0.83 V at 85 C, and XMN3 is five 10 um units at 2.5 uA/sq from a diode of its own
+  (VB_B), with a Vdsat under 0.19 V.
+- The tail is 55 units of 10/0.5 um at 2.5 uA/sq from a diode of the same unit (VB_T).
+- The LO gates take their bias from a replica of one LO device at the pair's density, over a
+  resistor that holds 0.2 V under it, so the tail keeps that much Vds whatever the pair's VGS.
+  A PMOS mirror at 0.3 uA/sq feeds the replica, so it saturates with about 0.14 V of Vsd, and
+  the pair is 64 um wide, which takes about 25 mV off its VGS.
+
+The mixer_gm layout kept its pitch, and its DRC and LVS pass with the shorter bleed.
+
+Mirror units of unequal finger width
+------------------------------------
+
+The first cut of the new LO tail mirrored 40 um fingers from a 5 um diode and carried 5.2 mA
+at tt instead of 3.6 mA. A DC run of the two units at the same VGS showed the 40 um finger
+carrying 1.8 times the current per micron at 0.36 V and 1.5 times at 0.48 V, because the
+narrow diode's threshold is higher. Every mirror in the bias now copies a diode of its own
+finger width (10 um for VB_B, VB_T and their sinks, 5 um for VB_N and the IF sinks).
+
+Low-density diode on the reference pin
+--------------------------------------
+
+Making the IREF diode itself 2.5 uA/sq, so that XMN3 could sit on it, put 59 uA into the PMOS
+master at tt instead of 53 uA. At that density the mirror MN1, with 0.73 V of Vds, carries
+about 18 % more than its diode at 0.33 V, and every PMOS-fed bias would have moved with it. The
+IREF diode stays at 10 uA/sq, and the low-density sinks hang from the separate VB_B diode.
+
+LO replica feed out of headroom
+-------------------------------
+
+With the 48 um pair, a 1 um replica and a feed at 0.54 uA/sq, the feed PMOS read -22 mV at
+ss_cold and -14 mV at ss_hot while the tail read +115 and +54 mV (operating point of scratch
+copies, extracted core, 25 December 2026). The tail's Vdsat is 0.13 V cold and 0.18 V hot,
+the pair's VGS about 0.74 V, and the PMOS needs about 0.10 V cold and 0.15 V hot, so 1.08 V
+leaves only 0.1 V to share. The feed reference went to 0.3 uA/sq, the pair to 64 um, the
+replica to 1.3 um (its density was above the pair's) and the resistor to 12 um. The least
+margins are now +36 mV on the feed at ss_cold and +38 mV on the tail at ss_hot.
+
+Quad feed just above zero at ss_cold
+------------------------------------
+
+XMP3, which feeds the VB_QUAD replica from VBP, keeps +21.7 mV at ss_cold, under the 30 mV aim
+of bias_saturation, as it did before this change. Moving its gate to the low-density feed
+reference raised its margin but changed its current by up to 7 % over the corners (22.9 against
+24.7 uA at ss_hot) through the longer mirror chain, and VB_QUAD sets the Gm drain level that
+the saturation rows depend on. It was put back.
+
+Bleed row strap against the shorter drain
+-----------------------------------------
+
+After the bleed went to 0.25 um, DRC of mixer_gm failed M1.b six times at the ends of the
+bleed row. The Metal1 strap that joins the top VDD rail through the end columns was 0.6 um
+wide, sized for the outer source stub of a 0.5 um device, and now came within 0.03 um of the
+end dummy's drain. The strap is now as wide as the stub.
+
+Bleed master follows the supply through its mirror chain
+--------------------------------------------------------
+
+The saturated bleed master carries 117 uA at ss_cold, 140 uA at tt and 160 to 163 uA at ff_hot
+and ff_cold (bias bench, extracted core, code 1, 25 December 2026), against 102 to 152 uA
+before, when XMN3 sat in triode at 1.08 V. The rise at 1.32 V comes from the Vds of MN1, MP10
+and MN3 against their diodes. A copy with 2 um sinks read 131 to 177 uA, no narrower in ratio,
+so the 1 um sinks were kept. The quad's rest current per side, the main current less the
+bleed, follows the same spread, and the main_current item in the pending list holds it.

@@ -21,6 +21,7 @@ POWERS = range(-35, 0, 5)  # dBm per tone, as benches/pinsweep.py runs them
 FIT_DBM = (-30, -20)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CROSSINGS = ("ss_hot", "ff_hot_low", "ff_cold")
+SWEEP_CORNERS = ("tt", "ss_cold")  # as make pinsweep runs them
 
 WIDTH, HEIGHT, DPI = 8.0, 5.0, 100  # 800 by 500 pixels
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
@@ -127,13 +128,16 @@ def corner_data(build):
     return {"groups": groups, "limit": gain_limit()}
 
 
-def sweep_data(build):
-    log = Log(Path(build) / "signoff" / "mixer.sim.pinsweep" / "spec" / "pinsweep" / "tt" / "command.log", "make pinsweep")
+def sweep_data(build, corner):
+    log = Log(Path(build) / "signoff" / "mixer.sim.pinsweep" / "spec" / "pinsweep" / corner / "command.log", "make pinsweep")
     names = {pin: f"pin_m{-pin}" if pin < 0 else f"pin_{pin}" for pin in POWERS}
     return {
+        "corner": corner,
+        "code": log.code("code"),
         "pin": list(POWERS),
         "fundamental": [log.value(f"{names[pin]}_fundamental_dbv") for pin in POWERS],
         "im3": [log.value(f"{names[pin]}_im3_dbv") for pin in POWERS],
+        "iip3": [log.value(f"{names[pin]}_iip3_dbm") for pin in POWERS],
         "log": log,
     }
 
@@ -216,28 +220,38 @@ def intercept(data):
     return first, third, iip3, iip3 + first
 
 
-def plot_sweep(data, path):
+def plot_sweep(sweeps, path):
+    data = sweeps[0]
     first, third, iip3, oip3 = intercept(data)
-    plot, (axis,) = figure()
+    plot, (levels, intercepts) = figure(2)
 
-    axis.plot(data["pin"], data["fundamental"], "o", color="C0", label="fundamental, 250 MHz")
-    axis.plot(data["pin"], data["im3"], "s", color="C3", label="worse IM3")
+    # OUTPUT LEVELS AT THE FIRST CORNER
+    levels.plot(data["pin"], data["fundamental"], "o", color="C0", label="fundamental, 250 MHz")
+    levels.plot(data["pin"], data["im3"], "s", color="C3", label="worse IM3")
     span = [min(data["pin"]) - 5, iip3 + 5]
-    axis.plot(span, [pin + first for pin in span], "-", color="C0", linewidth=1, label="slope 1")
-    axis.plot(span, [3 * pin + third for pin in span], "-", color="C3", linewidth=1, label="slope 3")
-    axis.plot([iip3], [oip3], "kx", markersize=9)
-    axis.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points", xytext=(-8, 8),
-                  ha="right", fontsize=9)
+    levels.plot(span, [pin + first for pin in span], "-", color="C0", linewidth=1, label="slope 1")
+    levels.plot(span, [3 * pin + third for pin in span], "-", color="C3", linewidth=1, label="slope 3")
+    levels.plot([iip3], [oip3], "kx", markersize=9)
+    levels.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points", xytext=(-8, 8),
+                    ha="right", fontsize=9)
+    levels.set_xlim(*span)
+    levels.set_ylim(min(data["im3"]) - 10, oip3 + 10)
+    levels.set_xlabel("Input power per tone (dBm)")
+    levels.set_ylabel("IF output, peak (dBV)")
+    levels.grid(alpha=0.3)
+    levels.legend(fontsize=8, loc="lower right")
+    levels.set_title(f"Output levels, {data['corner']}, fitted {FIT_DBM[0]} to {FIT_DBM[1]} dBm", fontsize=9)
 
-    axis.set_xlim(*span)
-    axis.set_ylim(min(data["im3"]) - 10, oip3 + 10)
-    axis.set_xlabel("Input power per tone (dBm)")
-    axis.set_ylabel("IF output, peak (dBV)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="lower right")
-    axis.set_title(f"Two-tone output levels at code 8, tt, lines fitted from {FIT_DBM[0]} to {FIT_DBM[1]} dBm",
-                   fontsize=10)
-    finish(plot, provenance([data["log"]]), path)
+    # IIP3 AGAINST LEVEL AT EVERY CORNER
+    for index, sweep in enumerate(sweeps):
+        intercepts.plot(sweep["pin"], sweep["iip3"], "o-", color=f"C{index}", label=sweep["corner"])
+    intercepts.set_xlabel("Input power per tone (dBm)")
+    intercepts.set_ylabel("IIP3 from that level (dBm)")
+    intercepts.grid(alpha=0.3)
+    intercepts.legend(fontsize=8)
+    codes = sorted({sweep["code"] for sweep in sweeps})
+    intercepts.set_title(f"IIP3 against level, code {', '.join(str(code) for code in codes)}", fontsize=9)
+    finish(plot, provenance([sweep["log"] for sweep in sweeps]), path)
 
 
 # COMMAND LINE
@@ -252,12 +266,12 @@ def main(argv=None):
         # Every log is read before any plot is drawn, so a bad log leaves no partial set.
         codes = code_data(arguments.build)
         corners = corner_data(arguments.build)
-        sweep = sweep_data(arguments.build)
+        sweeps = [sweep_data(arguments.build, corner) for corner in SWEEP_CORNERS]
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_codes(codes, arguments.out / "iip3_code.png")
         plot_corners(corners, arguments.out / "corners.png")
-        plot_sweep(sweep, arguments.out / "pin_sweep.png")
+        plot_sweep(sweeps, arguments.out / "pin_sweep.png")
     except (PlotError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,9 @@ set pmos_pitch 2.4
 set offset 0.095
 set nmos_track 1.6
 set pmos_track 2.0
+# Bleed gate length: 0.25 um keeps VSG near 0.83 V at 125 uA a unit, so the bleed
+# master's sink in mixer_bias stays saturated at 1.08 V and 85 C
+set bleed_l 0.25
 
 proc unit_x {index count pitch} {
     return [expr {($index - ($count - 1) / 2.0) * $pitch}]
@@ -109,17 +112,19 @@ proc nmos_row {name y pattern up style top_metal} {
 # stubs would come within 0.15 um of the gate bar, so the dummies' vias cover 90%.
 # The top rail is fed through the end columns only.
 proc pmos_row {name y pattern up} {
-    global pmos_pitch pmos_track offset
+    global pmos_pitch pmos_track offset bleed_l
     set count [string length $pattern]
     set top_rail [expr {$y + 3.8}]
     set bottom_rail [expr {$y - 3.9}]
-    set common {w 5 l 0.5 nf 2 guard 0 doports 0 conn_gates 1}
+    set common [list w 5 l $bleed_l nf 2 guard 0 doports 0 conn_gates 1]
+    set stub [expr {$bleed_l + 0.38}]
+    set edge [expr {$bleed_l + 0.53}]
     for {set index 0} {$index < $count} {incr index} {
         set kind [string index $pattern $index]
         set x [unit_x $index $count $pmos_pitch]
         if {$kind eq "D"} {
             device ${name}$index sg13_lv_pmos $x $y 0 {*}$common topc 1 botc 1 viasrc 90 viadrn 90 viagate 0
-            rect metal1 [expr {$x - 1.03}] [expr {$bottom_rail + 0.45}] [expr {$x + 1.03}] [expr {$y - 2.4}]
+            rect metal1 [expr {$x - $edge}] [expr {$bottom_rail + 0.45}] [expr {$x + $edge}] [expr {$y - 2.4}]
             continue
         }
         set sign [expr {$kind in $up ? 1 : -1}]
@@ -127,9 +132,9 @@ proc pmos_row {name y pattern up} {
         device ${name}$index sg13_lv_pmos $x [expr {$y + $sign * $offset}] 0 {*}$common {*}$contacts \
             viasrc 1 viadrn 0 diffcov 20
         drain $x $y [expr {$y + $sign * $pmos_track}] stack
-        sources $x $y {-0.88 0.88} 0.3 [expr {$sign > 0 ? $bottom_rail + 0.5 : $top_rail - 0.5}]
+        sources $x $y [list -$stub $stub] 0.3 [expr {$sign > 0 ? $bottom_rail + 0.5 : $top_rail - 0.5}]
     }
-    set half [expr {[unit_x [expr {$count - 1}] $count $pmos_pitch] + 1.03}]
+    set half [expr {[unit_x [expr {$count - 1}] $count $pmos_pitch] + $edge}]
     rect nwell [expr {-$half - 1.0}] [expr {$y - 5.0}] [expr {$half + 1.0}] [expr {$y + 4.7}]
     rail nsubdiff $top_rail $half 1.0 metal2
     rail nsubdiff $bottom_rail $half 1.0 metal2
@@ -160,14 +165,15 @@ foreach y [list $main_y $aux_y] {
 rect metal2 -$pmos_half [expr {$bleed_y - 3.0}] $pmos_half [expr {$bleed_y - 2.7}]
 rect metal2 -$pmos_half [expr {$bleed_y + 2.7}] $pmos_half [expr {$bleed_y + 3.0}]
 
-# Tie rows joined on Metal1 at both ends of each array, under the gate buses. Only
+# Tie rows joined on Metal1 at both ends of each array, under the gate buses; at the
+# bleed row the strap is as wide as the end dummy's outer source stub. Only
 # the top rail, which carries the VSS current to the pin, has Metal3.
 set vss_rails [list [expr {$main_y + 2.35}] [expr {$main_y - 2.35}] [expr {$aux_y - 2.35}]]
 set vdd_top [expr {$bleed_y + 3.8}]
 set vdd_bottom [expr {$bleed_y - 3.9}]
 foreach sign {-1 1} {
     rect metal1 [expr {$sign * $nmos_half}] [lindex $vss_rails end] [expr {$sign * ($nmos_half - 1.32)}] [lindex $vss_rails 0]
-    rect metal1 [expr {$sign * $pmos_half}] $vdd_bottom [expr {$sign * ($pmos_half - 0.6)}] $vdd_top
+    rect metal1 [expr {$sign * $pmos_half}] $vdd_bottom [expr {$sign * ($pmos_half - 0.3)}] $vdd_top
 }
 
 # GM TRACKS AND STRAPS

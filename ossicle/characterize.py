@@ -20,7 +20,7 @@ vtrim0 TRIM0 0 0
 vtrim1 TRIM1 0 0
 vtrim2 TRIM2 0 0
 vtrim3 TRIM3 0 0
-xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC mixer_bias
+xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC VB_T IB_LO mixer_bias
 xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
 xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
 vholdp GM_P 0 {level_p:.5f}
@@ -192,6 +192,13 @@ def gm_alone(header_text, netlist, levels, code, pin, folder):
     return tones.twotone(wave["time"], wave["held"], wave["rfd"], pin, START, WINDOW, lo=0.0)
 
 
+def with_sources(deck, sources):
+    """The deck with test source lines placed ahead of its .tran line."""
+    if deck.count("\n.tran ") != 1:
+        raise sim.SimulationError("the deck has no single .tran line")
+    return deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
+
+
 def feedthrough(header_text, netlist, code, folder):
     """LO running, RF quiet: IF volts per ampere sunk at GM_P and at GM_N, and per ampere at the load.
 
@@ -204,10 +211,7 @@ def feedthrough(header_text, netlist, code, folder):
                f"iinjn xdut.gm_n 0 sin(0 {FEED_AMPS:g} {FEED_HZ[1]:g})",
                f"iloadp xdut.ifl_p 0 sin(0 {LOAD_AMPS:g} {LOAD_HZ:g})",
                f"iloadn xdut.ifl_n 0 sin(0 {-LOAD_AMPS:g} {LOAD_HZ:g})"]
-    if deck.count("\n.tran ") != 1:
-        raise sim.SimulationError("the two-tone deck has no single .tran line")
-    deck = deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
-    sim.run(deck, folder, "feed")
+    sim.run(with_sources(deck, sources), folder, "feed")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
 
     # A sine source's phasor is -j times its amplitude
@@ -299,10 +303,7 @@ def commutation(header_text, netlist, folder, code=8, step=TAIL_STEP):
     slope = None
     for index, extra in enumerate((-step, 0.0, step)):
         deck = sim.running_deck(header_text, netlist, code, -200.0, folder, tones=1, stop=SHORT_STOP, power=False)
-        sources = [f"itailp xdut.gm_p 0 dc {extra:.6g}", f"itailn xdut.gm_n 0 dc {extra:.6g}"]
-        if deck.count("\n.tran ") != 1:
-            raise sim.SimulationError("the two-tone deck has no single .tran line")
-        deck = deck.replace("\n.tran ", "\n" + "\n".join(sources) + "\n.tran ", 1)
+        deck = with_sources(deck, [f"itailp xdut.gm_p 0 dc {extra:.6g}", f"itailn xdut.gm_n 0 dc {extra:.6g}"])
         paths = [path for group in groups.values() for path in group]
         lines = ["save " + " ".join(f"{path}[ids]" for path in paths) + " v(xdut.xquad.qp) v(xdut.xquad.qn)", "run"]
         for (pair, side), group in groups.items():

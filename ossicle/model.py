@@ -336,8 +336,7 @@ SIDEBANDS = 2
 NOISE_STATES = (1, 2)
 NOISE_LINES = tuple(f"{quantity}_{state}" for state in NOISE_STATES
                     for quantity in ("if_noise", "held_gain", "held_gain_pins"))
-TONE_HZ = (2.50e9, 0.25e9)  # RF and IF of the one-tone run
-TONE_START = 5e-9
+TONE_START = 5e-9  # window of the one-tone run
 TONE_WINDOW = 4e-9
 
 
@@ -393,21 +392,20 @@ def read_noise(path):
             for quantity in ("if_noise", "held_gain", "held_gain_pins")}
 
 
-def conversion_gains(path):
-    """IF volts per volt of differential source EMF and per volt at the pins, from a one-tone run.
-
-    The run writes ifd, rfd (RF_P - RF_N) and emfd (the source EMF, P less N).
-    """
+def read_tone(path):
+    """Phasors of a one-tone run's wave.txt over the noise bench's window."""
     wave = tones.read_waveform(path)
-    missing = [name for name in ("ifd", "rfd", "emfd") if name not in wave]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    rf, if_ = TONE_HZ
-    output = abs(tones.phasor(wave["time"], wave["ifd"], if_, TONE_START, TONE_WINDOW))
-    emf = abs(tones.phasor(wave["time"], wave["emfd"], rf, TONE_START, TONE_WINDOW))
-    pins = abs(tones.phasor(wave["time"], wave["rfd"], rf, TONE_START, TONE_WINDOW))
+    try:
+        return tones.one_tone(wave, TONE_START, TONE_WINDOW)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def conversion_gains(tone):
+    """IF volts per volt of differential source EMF and per volt at the pins, from one-tone phasors."""
+    output, emf, pins = (abs(tone[name]) for name in ("if", "source", "pins"))
     if not (output > 0 and emf > 0 and pins > 0):
-        raise ValueError(f"{path}: no tone at the source, the pins or the IF")
+        raise ValueError("no tone at the source, the pins or the IF")
     return output / emf, output / pins
 
 
@@ -415,10 +413,13 @@ def _power_mean(pair):
     return math.sqrt((pair[0] ** 2 + pair[1] ** 2) / 2)
 
 
-def noise_figures(noise_log, tone_wave):
-    """The estimate and the gains beside it, as figure name to value."""
+def noise_figures(noise_log, tone):
+    """The estimate and the gains beside it, as figure name to value.
+
+    tone holds the one-tone run's phasors (read_tone, or sim.one_tone in the bench).
+    """
     held = read_noise(noise_log)
-    conversion, conversion_pins = conversion_gains(tone_wave)
+    conversion, conversion_pins = conversion_gains(tone)
     held_gain = _power_mean(_held_pair(held["held_gain"], "held gain"))
     held_gain_pins = _power_mean(_held_pair(held["held_gain_pins"], "held gain at the pins"))
     figures = {f"if_noise_state{state}_nv": density * 1e9
@@ -446,7 +447,7 @@ def main(argv=None):
     noise.add_argument("tone_wave", help="wave.txt of the one-tone run")
     arguments = parser.parse_args(argv)
     try:
-        figures = noise_figures(arguments.noise_log, arguments.tone_wave)
+        figures = noise_figures(arguments.noise_log, read_tone(arguments.tone_wave))
     except (OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,6 +11,20 @@ from ossicle import tones
 ROOT = Path(__file__).resolve().parent.parent
 TWOTONE = ROOT / "benches" / "twotone.sp"
 TOP = ROOT / "spice" / "mixer.spice"
+
+# The part's trim code, which the trim procedure returns at tt on the extracted core: every bench
+# runs the part at it unless its row names another code. The decks include the same file.
+PART = ROOT / "spice" / "part.spice"
+
+
+def part_code(path=PART):
+    found = re.search(r"^\.param\s+part_code\s*=\s*(\d+)\s*$", Path(path).read_text(), re.M)
+    if not found or not 0 <= int(found[1]) <= 15:
+        raise ValueError(f"{path}: no line .param part_code=N with N from 0 to 15")
+    return int(found[1])
+
+
+PART_CODE = part_code()
 
 # Lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -29,6 +44,14 @@ def environment():
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
     return {name: Path(os.environ[name]) for name in names}
+
+
+def corner():
+    """The name of the corner that signoff runs this bench at."""
+    name = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not name:
+        raise SimulationError("SIGNOFF_CORNER not set: run this bench through signoff")
+    return name
 
 
 def header(path, vdd=None, temp=None):
@@ -84,12 +107,30 @@ def twotone_deck(header_text, netlist, code, pin=-20.0, tones=2, stop="25n", pow
     return f"* two-tone run, code {code}, {pin:g} dBm\n{header_text}\n" + "\n".join(body)
 
 
+# NGSPICE RUNS AT ONCE
+# make signoff gives every bench process a share of the cores in OSSICLE_RUNS. Runs queue on it
+# here, below the benches' own thread pools, so nested pools cannot start more than the share.
+def run_slots(text):
+    if text is None:
+        return None
+    if not text.strip().isdigit() or int(text) < 1:
+        raise SimulationError(f"OSSICLE_RUNS={text!r} is not a count of at least 1")
+    return threading.BoundedSemaphore(int(text))
+
+
+_slots = run_slots(os.environ.get("OSSICLE_RUNS"))
+
+
 def run(deck, folder, name):
     """Run one deck in its own folder; a failed run raises, so no figure is printed from it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    if _slots is None:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    else:
+        with _slots:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):
@@ -106,17 +147,49 @@ SETTLED_GATES = (
     ("xdut.xif.fp", "vdd"), ("xdut.xif.fn", "vdd"), ("xdut.xif.sg", "xdut.vb_n"),
     ("xdut.xgm.gp", "xdut.vb_main"), ("xdut.xgm.gn", "xdut.vb_main"),
     ("xdut.xgm.ap", "xdut.iaux"), ("xdut.xgm.an", "xdut.iaux"), ("xdut.xgm.bg", "xdut.vb_bleed"),
-    ("xdut.xlo.lgp", "xdut.xlo.lgb"), ("xdut.xlo.lgn", "xdut.xlo.lgb"), ("xdut.xlo.tg", "xdut.vb_n"),
+    ("xdut.xlo.lgp", "xdut.ib_lo"), ("xdut.xlo.lgn", "xdut.ib_lo"), ("xdut.xlo.tg", "xdut.vb_t"),
 )
-LO_PERIOD = 1 / 2.25e9
-SETTLE_STOP = "1.8n"
-SETTLE_FROM, SETTLE_TO = LO_PERIOD, 4 * LO_PERIOD
+LO_SOURCE = "vlop"
+SETTLE_WINDOW = (1, 4)  # LO periods over which each gate's mean offset is taken
+SETTLE_STOP = 4.05  # LO periods to the end of each short run
 SETTLE_TOLERANCE = 1e-3  # V of mean offset left on any gate
 SETTLE_RUNS = 4
 SLOPE_RANGE = (0.2, 5.0)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 _settled = {}
 _settled_lock = threading.Lock()
+
+
+def spice_number(word):
+    """A number as SPICE writes it, with its scale factor."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise SimulationError(f"{word!r} is not a number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def lo_period(deck, source=LO_SOURCE):
+    """The repeat period of the LO source's pwl in a deck's text, in seconds.
+
+    ngspice repeats a pwl from the time point named by r to its last point.
+    """
+    lines = [line for line in deck.replace("\n+", " ").split("\n") if line.lower().split()[:1] == [source]]
+    if len(lines) != 1:
+        raise SimulationError(f"the deck has {len(lines)} lines for the LO source {source}, not one")
+    match = re.fullmatch(r"(?i)\S+\s+\S+\s+\S+\s+pwl\s*\(([^()]*)\)\s*r\s*=\s*(\S+)\s*", lines[0])
+    if not match:
+        raise SimulationError(f"the LO source {source} is no pwl(...) r=... source: {lines[0]}")
+    words = match[1].replace(",", " ").split()
+    if len(words) < 4 or len(words) % 2:
+        raise SimulationError(f"the LO source {source} has no list of time and value pairs")
+    times = [spice_number(word) for word in words[::2]]
+    repeat = spice_number(match[2])
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SimulationError(f"the LO source {source} has time points out of order")
+    if not any(math.isclose(repeat, time, rel_tol=1e-9, abs_tol=1e-18) for time in times[:-1]):
+        raise SimulationError(f"the LO source {source} repeats from {match[2]}, which is none of its earlier time points")
+    return times[-1] - repeat
 
 
 def next_start(start, offset, previous=None):
@@ -149,7 +222,10 @@ def settled(header_text, netlist, code, folder, top=TOP):
         if key in _settled:
             return _settled[key]
     folder = Path(folder)
-    base = twotone_deck(header_text, netlist, code, -200.0, tones=1, stop=SETTLE_STOP, power=False, top=top)
+    options = {"tones": 1, "power": False, "top": top}
+    period = lo_period(twotone_deck(header_text, netlist, code, -200.0, **options))
+    mean_from, mean_to = (count * period for count in SETTLE_WINDOW)
+    base = twotone_deck(header_text, netlist, code, -200.0, stop=f"{SETTLE_STOP * period:.4g}", **options)
 
     # OPERATING POINT
     # The bias nets are held at their own levels too, because a weakly driven one (IAUX at code 0)
@@ -166,7 +242,7 @@ def settled(header_text, netlist, code, folder, top=TOP):
         lines = ["run"]
         for index, (node, reference) in enumerate(SETTLED_GATES):
             lines += [f"let offset{index} = v({node}) - v({reference})",
-                      f"meas tran mean{index} avg offset{index} from={SETTLE_FROM:.7g} to={SETTLE_TO:.7g}"]
+                      f"meas tran mean{index} avg offset{index} from={mean_from:.7g} to={mean_to:.7g}"]
         deck = with_control(base.replace("\n.tran ", "\n" + ic_line({**starts, **held}) + "\n.tran ", 1), lines)
         log = run(deck, folder, f"settle{attempt}")
         offsets = {node: measured(log, f"mean{index}") for index, (node, _) in enumerate(SETTLED_GATES)}
@@ -193,6 +269,30 @@ def twotone_figures(header_text, netlist, code, pin, folder):
     run(running_deck(header_text, netlist, code, pin, folder), folder, "twotone")
     wave = tones.read_waveform(Path(folder) / "wave.txt")
     return tones.twotone(wave["time"], wave["ifd"], wave["rfd"], pin, 5e-9, 20e-9)
+
+
+ONE_TONE_CONTROL = [
+    "save v(if_p) v(if_n) v(rf_p) v(rf_n) v(rfsp) v(rfsn)",
+    "run",
+    "let ifd = v(if_p)-v(if_n)",
+    "let rfd = v(rf_p)-v(rf_n)",
+    "let emfd = v(rfsp)-v(rfsn)",
+    "linearize ifd rfd emfd",
+    "set wr_singlescale",
+    "set wr_vecnames",
+    "wrdata wave.txt ifd rfd emfd",
+]
+
+
+def one_tone(header_text, netlist, code, pin, folder, start, window, name="tone"):
+    """Run the settled deck with one RF tone in folder, up to the end of the window.
+
+    Returns the phasors of tones.one_tone over [start, start + window).
+    """
+    stop = f"{(start + window) * 1e9:.6g}n"
+    deck = running_deck(header_text, netlist, code, pin, folder, tones=1, stop=stop, power=False)
+    run(with_control(deck, ONE_TONE_CONTROL), folder, name)
+    return tones.one_tone(tones.read_waveform(Path(folder) / "wave.txt"), start, window)
 
 
 def measured(log, name):

@@ -149,6 +149,23 @@ def _level_db(value):
     return 20 * math.log10(abs(value))
 
 
+# ONE-TONE PHASORS
+
+def one_tone(wave, start, window, rf=2.50e9, lo=2.25e9):
+    """Phasors of a one-tone run's table over [start, start + window).
+
+    The table holds ifd (IF), rfd (RF pins) and emfd (source EMF), all differential.
+    Returns {"if": IF at |rf - lo|, "pins": rfd at rf, "source": emfd at rf}.
+    """
+    missing = [name for name in ("ifd", "rfd", "emfd") if name not in wave]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)} in the one-tone table")
+    rf = float(rf)
+    return {"if": phasor(wave["time"], wave["ifd"], abs(rf - float(lo)), start, window),
+            "pins": phasor(wave["time"], wave["rfd"], rf, start, window),
+            "source": phasor(wave["time"], wave["emfd"], rf, start, window)}
+
+
 # TWO-TONE FIGURES
 
 def twotone(time, if_diff, rf_diff, pin_dbm, start, window, rf=(2.50e9, 2.55e9), lo=2.25e9):

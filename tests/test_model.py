@@ -279,6 +279,17 @@ def test_quad_without_a_switch_group_fails(tmp_path):
         characterize.switch_fingers(path)
 
 
+def test_test_sources_go_ahead_of_the_run():
+    deck = characterize.with_sources("* deck\nvdd VDD 0 1.2\n.ic v(a)=0\n.tran 2p 9n 0 2p\n.end\n", ["itailp xdut.gm_p 0 dc 1e-4"])
+    assert deck == "* deck\nvdd VDD 0 1.2\n.ic v(a)=0\nitailp xdut.gm_p 0 dc 1e-4\n.tran 2p 9n 0 2p\n.end\n"
+
+
+@pytest.mark.parametrize("deck", ["* deck\n.op\n.end\n", "* deck\n.tran 2p 9n\n.tran 2p 25n\n.end\n"])
+def test_test_sources_without_a_single_run_fail(deck):
+    with pytest.raises(characterize.sim.SimulationError):
+        characterize.with_sources(deck, ["itailp xdut.gm_p 0 dc 1e-4"])
+
+
 def test_crossing_slope_of_a_sine():
     time = np.linspace(0, 4e-9, 40001)
     lo = 0.8 * np.sin(2 * np.pi * 2.25e9 * time + 0.3)
@@ -489,7 +500,7 @@ def write_tone(path, gain, emf=0.02, pins=0.5, columns=("ifd", "rfd", "emfd"), s
 
 
 def test_conversion_gains_from_emf_and_pins(tmp_path):
-    emf_gain, pin_gain = model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9))
+    emf_gain, pin_gain = model.conversion_gains(model.read_tone(write_tone(tmp_path / "wave.txt", 0.9)))
     # The phasor's resampling leaves the leakage about 1e-4 of the IF
     assert emf_gain == pytest.approx(0.9, rel=1e-3)
     assert pin_gain == pytest.approx(1.8, rel=1e-3)
@@ -498,12 +509,12 @@ def test_conversion_gains_from_emf_and_pins(tmp_path):
 @pytest.mark.parametrize("columns", [("ifd", "rfd"), ("ifd", "emfd"), ("rfd", "emfd")])
 def test_tone_without_a_column_fails(tmp_path, columns):
     with pytest.raises(ValueError):
-        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9, columns=columns))
+        model.conversion_gains(model.read_tone(write_tone(tmp_path / "wave.txt", 0.9, columns=columns)))
 
 
 def test_tone_shorter_than_window_fails(tmp_path):
     with pytest.raises(ValueError):
-        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.9, stop=8e-9))
+        model.conversion_gains(model.read_tone(write_tone(tmp_path / "wave.txt", 0.9, stop=8e-9)))
 
 
 def test_garbled_tone_fails(tmp_path):
@@ -512,12 +523,12 @@ def test_garbled_tone_fails(tmp_path):
     lines[1000] = lines[1000].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     with pytest.raises(ValueError):
-        model.conversion_gains(path)
+        model.conversion_gains(model.read_tone(path))
 
 
 def test_silent_tone_fails(tmp_path):
     with pytest.raises(ValueError):
-        model.conversion_gains(write_tone(tmp_path / "wave.txt", 0.0, leakage=0.0))
+        model.conversion_gains(model.read_tone(write_tone(tmp_path / "wave.txt", 0.0, leakage=0.0)))
 
 
 def test_noise_figures_of_a_run(tmp_path):
@@ -525,7 +536,7 @@ def test_noise_figures_of_a_run(tmp_path):
     density = if_noise(9, gain)
     log = tmp_path / "noise.log"
     log.write_text(NOISE_LOG.format(noise_1=f"{density:.10e}", noise_2=f"{density:.10e}"))
-    figures = model.noise_figures(log, write_tone(tmp_path / "wave.txt", gain))
+    figures = model.noise_figures(log, model.read_tone(write_tone(tmp_path / "wave.txt", gain)))
     held = math.sqrt((1.6566 ** 2 + 1.6572 ** 2) / 2)
     assert figures["nf_dsb_db"] == pytest.approx(10.0, abs=1e-2)
     assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-2)
@@ -533,6 +544,20 @@ def test_noise_figures_of_a_run(tmp_path):
     assert figures["held_gain_db"] == pytest.approx(20 * math.log10(held), abs=1e-9)
     assert figures["gain_ratio_db"] == pytest.approx(20 * math.log10(held / gain), abs=1e-2)
     assert figures["nf_dsb_half_pi_db"] == pytest.approx(model.noise_figure_db((density, density), held * 2 / math.pi))
+
+
+def test_one_tone_phasors_of_a_run(tmp_path):
+    tone = tones.one_tone(tones.read_waveform(write_tone(tmp_path / "wave.txt", 0.9)), 5e-9, 4e-9)
+    assert abs(tone["source"]) == pytest.approx(0.02, rel=1e-3)
+    assert abs(tone["pins"]) == pytest.approx(0.01, rel=1e-3)
+    assert abs(tone["if"]) == pytest.approx(0.018, rel=1e-3)
+
+
+def test_noise_command_reads_a_run(tmp_path, capsys):
+    log = tmp_path / "noise.log"
+    log.write_text(NOISE_LOG.format(noise_1="6.4e-09", noise_2="6.4e-09"))
+    assert model.main(["noise", str(log), str(write_tone(tmp_path / "wave.txt", 0.9))]) == 0
+    assert "nf_dsb_db = " in capsys.readouterr().out
 
 
 def test_noise_command_fails_on_a_bad_log(tmp_path, capsys):

@@ -37,12 +37,13 @@ def build(tmp_path):
     for corner in ("ss_hot", "ff_hot_low", "ff_cold"):
         write_log(tmp_path / "build" / "signoff" / "crossings" / "spec" / "twotone" / corner, "command.log",
                   {"gain_db": "3.5", "iip3_dbm": "3.2"}, cells=SCHEMATIC)
-    sweep = {}
-    for pin in range(-35, 0, 5):
-        sweep[f"pin_m{-pin}_fundamental_dbv"] = f"{pin - 2:.3f}"
-        sweep[f"pin_m{-pin}_im3_dbv"] = f"{3 * pin - 10:.3f}"
-        sweep[f"pin_m{-pin}_iip3_dbm"] = "4.0"
-    write_log(tmp_path / "build" / "signoff" / "mixer.sim.pinsweep" / "spec" / "pinsweep" / "tt", "command.log", sweep)
+    for corner in ("tt", "ss_cold"):
+        sweep = {"code": 1}
+        for pin in range(-35, 0, 5):
+            sweep[f"pin_m{-pin}_fundamental_dbv"] = f"{pin - 2:.3f}"
+            sweep[f"pin_m{-pin}_im3_dbv"] = f"{3 * pin - 10:.3f}"
+            sweep[f"pin_m{-pin}_iip3_dbm"] = "4.0"
+        write_log(tmp_path / "build" / "signoff" / "mixer.sim.pinsweep" / "spec" / "pinsweep" / corner, "command.log", sweep)
     return tmp_path / "build"
 
 

@@ -85,3 +85,79 @@ def test_twotone_deck_puts_the_start_before_the_run():
     lines = deck.split("\n")
     assert lines.index(".ic v(xdut.xquad.qp)=0.9") + 1 == lines.index(".tran 2p 25n 0 2p")
     assert ".ic" not in sim.twotone_deck(SS_COLD.read_text(), "cells.spice", 8)
+
+
+# LO PERIOD
+
+CASES = Path(__file__).resolve().parent / "cases"
+LO_SOURCE = CASES / "lo_source.sp"
+
+
+def test_lo_period_of_the_twotone_testbench():
+    assert sim.lo_period(sim.TWOTONE.read_text()) == pytest.approx(1 / 2.25e9, rel=1e-8)
+
+
+def test_lo_period_of_another_frequency_and_duty():
+    assert sim.lo_period(LO_SOURCE.read_text()) == pytest.approx(1e-9, rel=1e-12)
+
+
+def test_lo_period_repeats_from_its_r_point():
+    text = LO_SOURCE.read_text().replace(") r=0", ") r=20p", 1)
+    assert sim.lo_period(text) == pytest.approx(0.98e-9, rel=1e-12)
+
+
+def test_garbled_lo_source_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.lo_period((CASES / "lo_source_garbled.sp").read_text())
+
+
+@pytest.mark.parametrize("change", [
+    (") r=0", ")"),
+    (") r=0", ") r=30p"),
+    ("380p 0.3 420p", "380p 0.3 300p"),
+    ("1n 0)", "1n)"),
+    ("vlop LOSP", "vlo LOSP"),
+    ("vlon LOSN", "vlop LOSN"),
+])
+def test_lo_source_that_cannot_be_read_fails(change):
+    with pytest.raises(sim.SimulationError):
+        sim.lo_period(LO_SOURCE.read_text().replace(*change, 1))
+
+
+def test_spice_numbers_with_scale_factors():
+    assert sim.spice_number("202.2222222p") == pytest.approx(202.2222222e-12)
+    assert sim.spice_number("2.25g") == pytest.approx(2.25e9)
+    assert sim.spice_number("1meg") == 1e6
+    assert sim.spice_number("1m") == 1e-3
+    assert sim.spice_number("4.5e-10") == 4.5e-10
+
+
+# CORNER NAME
+
+def test_corner_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert sim.corner() == "ss_cold"
+
+
+def test_corner_missing_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(sim.SimulationError):
+        sim.corner()
+
+
+# RUN SLOTS
+
+def test_run_slots_unset_means_no_limit():
+    assert sim.run_slots(None) is None
+
+
+def test_run_slots_take_a_count():
+    slots = sim.run_slots("2")
+    assert slots.acquire(blocking=False) and slots.acquire(blocking=False)
+    assert not slots.acquire(blocking=False)
+
+
+@pytest.mark.parametrize("text", ["", "0", "-1", "two", "1.5"])
+def test_run_slots_reject_a_bad_share(text):
+    with pytest.raises(sim.SimulationError):
+        sim.run_slots(text)

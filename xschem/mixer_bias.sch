@@ -10,7 +10,7 @@ T {feeds the PMOS master with IREF} 520 -20 0 0 0.25 0.25 {}
 T {PMOS master near weak
 inversion so its mirrors
 keep 0.1 V Vsd at 1.08 V} 840 -20 0 0 0.25 0.25 {}
-T {VB_N diode: tail and sink
+T {VB_N diode: IF follower sink
 gate, same density as MN0} 1150 -20 0 0 0.25 0.25 {}
 T {125 uA into the main
 replica, 1/16 of 2 mA} 200 420 0 0 0.25 0.25 {}
@@ -28,7 +28,11 @@ midway between the main device's
 and the on switch's limits} 1880 420 0 0 0.25 0.25 {}
 T {bleed master, 125 uA; the bleed
 devices are 12 times wider: 1.5 mA,
-so the switches and load carry 0.5 mA} 200 720 0 0 0.25 0.25 {}
+so the switches and load carry 0.5 mA.
+L 0.25 um as in mixer_gm: VSG near 0.83 V
+leaves MN3 0.25 V of drain at 1.08 V, 85 C.
+MN3: five 10 um units of VB_B's density,
+2.5 uA/sq, Vdsat under 0.19 V} 200 720 0 0 0.25 0.25 {}
 T {PTAT cell for the DAC unit:
 12 uA into the diode MNA} 570 720 0 0 0.25 0.25 {}
 T {weak-inversion diode
@@ -104,6 +108,8 @@ C {devices/opin.sym} 0 120 0 0 {name=p5 lab=VB_QUAD}
 C {devices/opin.sym} 0 150 0 0 {name=p6 lab=VB_BLEED}
 C {devices/opin.sym} 0 180 0 0 {name=p7 lab=VB_N}
 C {devices/opin.sym} 0 210 0 0 {name=p8 lab=VB_DAC}
+C {devices/opin.sym} 0 240 0 0 {name=p9 lab=VB_T}
+C {devices/opin.sym} 0 270 0 0 {name=p10 lab=IB_LO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=MN0
 l=1u
 w=5u
@@ -237,7 +243,7 @@ value=10.41k
 C {devices/lab_pin.sym} 1910 490 0 1 {name=l41 sig_type=std_logic lab=QS}
 C {devices/lab_pin.sym} 1910 590 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 840 0 0 {name=MP4
-l=0.5u
+l=0.25u
 w=5u
 ng=1
 m=1
@@ -250,13 +256,13 @@ C {devices/lab_pin.sym} 340 890 0 1 {name=l45 sig_type=std_logic lab=VB_BLEED}
 C {devices/lab_pin.sym} 410 840 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 990 0 0 {name=MN3
 l=1u
-w=12.5u
-ng=1
+w=50u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 990 0 0 {name=l47 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 300 990 0 0 {name=l47 sig_type=std_logic lab=VB_B}
 C {devices/lab_pin.sym} 340 940 0 1 {name=l48 sig_type=std_logic lab=VB_BLEED}
 C {devices/lab_pin.sym} 340 1040 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 410 990 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -332,3 +338,126 @@ C {devices/lab_pin.sym} 2110 820 0 0 {name=l69 sig_type=std_logic lab=VB_DAC}
 C {devices/lab_pin.sym} 2150 770 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2150 870 0 1 {name=l71 sig_type=std_logic lab=VB_DAC}
 C {devices/lab_pin.sym} 2220 820 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {LO tail reference: 54 uA from VBP,
+as MP1} 200 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 1300 0 0 {name=MP9
+l=1u
+w=80u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 1300 0 0 {name=l9001 sig_type=std_logic lab=VBP}
+N 300 1270 300 1250 {lab=VDD}
+C {devices/lab_pin.sym} 300 1250 0 1 {name=l9002 sig_type=std_logic lab=VDD}
+N 300 1330 300 1350 {lab=VB_T}
+C {devices/lab_pin.sym} 300 1350 0 1 {name=l9003 sig_type=std_logic lab=VB_T}
+N 300 1300 370 1300 {lab=VDD}
+C {devices/lab_pin.sym} 370 1300 0 1 {name=l9004 sig_type=std_logic lab=VDD}
+T {LO tail diode, one 10u/0.5u unit at
+2.5 uA/sq: the tail is 55 such units,
+Vdsat under 0.19 V at 85 C} 520 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MN4
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l9005 sig_type=std_logic lab=VB_T}
+N 620 1270 620 1250 {lab=VB_T}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l9006 sig_type=std_logic lab=VB_T}
+N 620 1330 620 1350 {lab=VSS}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=l9007 sig_type=std_logic lab=VSS}
+N 620 1300 690 1300 {lab=VSS}
+C {devices/lab_pin.sym} 690 1300 0 1 {name=l9008 sig_type=std_logic lab=VSS}
+T {27 uA from VBP into the
+low-density NMOS reference} 860 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MP10
+l=1u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l9009 sig_type=std_logic lab=VBP}
+N 920 1270 920 1250 {lab=VDD}
+C {devices/lab_pin.sym} 920 1250 0 1 {name=l9010 sig_type=std_logic lab=VDD}
+N 920 1330 920 1350 {lab=VB_B}
+C {devices/lab_pin.sym} 920 1350 0 1 {name=l9011 sig_type=std_logic lab=VB_B}
+N 920 1300 990 1300 {lab=VDD}
+C {devices/lab_pin.sym} 990 1300 0 1 {name=l9012 sig_type=std_logic lab=VDD}
+T {VB_B diode, one 10u/1u unit
+at 2.5 uA/sq, for the sinks
+that sit low: MN3 and MN7} 1180 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1300 0 0 {name=MN5
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1210 1300 0 0 {name=l9013 sig_type=std_logic lab=VB_B}
+N 1250 1270 1250 1250 {lab=VB_B}
+C {devices/lab_pin.sym} 1250 1250 0 1 {name=l9014 sig_type=std_logic lab=VB_B}
+N 1250 1330 1250 1350 {lab=VSS}
+C {devices/lab_pin.sym} 1250 1350 0 1 {name=l9015 sig_type=std_logic lab=VSS}
+N 1250 1300 1320 1300 {lab=VSS}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=l9016 sig_type=std_logic lab=VSS}
+T {27 uA into the PMOS
+feed reference} 200 1570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1650 0 0 {name=MN7
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 1650 0 0 {name=l9017 sig_type=std_logic lab=VB_B}
+N 300 1620 300 1600 {lab=VBL}
+C {devices/lab_pin.sym} 300 1600 0 1 {name=l9018 sig_type=std_logic lab=VBL}
+N 300 1680 300 1700 {lab=VSS}
+C {devices/lab_pin.sym} 300 1700 0 1 {name=l9019 sig_type=std_logic lab=VSS}
+N 300 1650 370 1650 {lab=VSS}
+C {devices/lab_pin.sym} 370 1650 0 1 {name=l9020 sig_type=std_logic lab=VSS}
+T {PMOS feed reference at 0.3 uA/sq,
+near weak inversion, so its mirror
+saturates with 0.14 V of Vsd} 520 1570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1650 0 0 {name=MP8
+l=1u
+w=100u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1650 0 0 {name=l9021 sig_type=std_logic lab=VBL}
+N 620 1620 620 1600 {lab=VDD}
+C {devices/lab_pin.sym} 620 1600 0 1 {name=l9022 sig_type=std_logic lab=VDD}
+N 620 1680 620 1700 {lab=VBL}
+C {devices/lab_pin.sym} 620 1700 0 1 {name=l9023 sig_type=std_logic lab=VBL}
+N 620 1650 690 1650 {lab=VDD}
+C {devices/lab_pin.sym} 690 1650 0 1 {name=l9024 sig_type=std_logic lab=VDD}
+T {feed of the LO gate replica in
+mixer_lo_buffer, 38 uA: its drain sits
+one LO-pair VGS and 0.2 V above VSS} 860 1570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1650 0 0 {name=MP7
+l=1u
+w=120u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 1650 0 0 {name=l9025 sig_type=std_logic lab=VBL}
+N 920 1620 920 1600 {lab=VDD}
+C {devices/lab_pin.sym} 920 1600 0 1 {name=l9026 sig_type=std_logic lab=VDD}
+N 920 1680 920 1700 {lab=IB_LO}
+C {devices/lab_pin.sym} 920 1700 0 1 {name=l9027 sig_type=std_logic lab=IB_LO}
+N 920 1650 990 1650 {lab=VDD}
+C {devices/lab_pin.sym} 990 1650 0 1 {name=l9028 sig_type=std_logic lab=VDD}

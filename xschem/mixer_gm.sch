@@ -17,7 +17,8 @@ T {replica of one auxiliary device,
 diode fed by IAUX, drawn in the auxiliary array} 960 660 0 0 0.25 0.25 {}
 T {bleed, 12 times the 125 uA master: 1.5 mA, so
 the switches and load carry a quarter of the
-main current} 1240 420 0 0 0.25 0.25 {}
+main current; L 0.25 um, so the master's VSG leaves
+its sink saturated at 1.08 V and 85 C} 1240 420 0 0 0.25 0.25 {}
 N 230 70 230 50 {lab=RF_P}
 N 230 130 230 150 {lab=RF_N}
 N 850 70 850 50 {lab=RF_P}
@@ -208,7 +209,7 @@ C {devices/lab_pin.sym} 1020 470 0 1 {name=l32 sig_type=std_logic lab=GM_N}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1090 520 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=MBP
-l=0.5u
+l=0.25u
 w=60u
 ng=12
 m=1
@@ -220,7 +221,7 @@ C {devices/lab_pin.sym} 1380 470 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 570 0 1 {name=l37 sig_type=std_logic lab=GM_P}
 C {devices/lab_pin.sym} 1450 520 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 520 0 0 {name=MBN
-l=0.5u
+l=0.25u
 w=60u
 ng=12
 m=1
