@@ -46,19 +46,24 @@ pinsweep: deps netlists layout
 	signoff sim signoff/mixer.toml pinsweep --corner tt,ss_cold
 
 # Every configuration, each in its own folder, then their reports in order. The drawn leaves run
-# first, two cores each. Then the mixer runs two bench processes of three ngspice runs each
-# (OSSICLE_RUNS) beside the crossings' two single runs, so at most 8 runs share the 8 cores.
+# first, two cores each. The mixer and the crossings then run side by side, and every ngspice run
+# of their benches takes one of the slot files in build/slots (one a core), so no more runs than
+# cores share the machine.
+CORES := $(shell nproc)
 LEAF_CONFIGS := $(filter-out signoff/mixer.toml signoff/crossings.toml,$(CONFIGS))
 
 signoff: deps netlists layout
-	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.log
+	@mkdir -p build/logs build/slots && rm -f build/logs/*.status build/logs/*.log build/slots/slot*
+	@for index in $$(seq 1 $(CORES)); do touch build/slots/slot$$index; done
 	@for config in $(LEAF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( OSSICLE_RUNS=1 signoff run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( signoff run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
-	@( OSSICLE_RUNS=3 signoff run -j 2 signoff/mixer.toml > build/logs/mixer.log 2>&1; echo $$? > build/logs/mixer.status ) & \
-	( OSSICLE_RUNS=1 signoff run -j 2 signoff/crossings.toml > build/logs/crossings.log 2>&1; echo $$? > build/logs/crossings.status ) & \
-	wait
+	@for config in signoff/mixer.toml signoff/crossings.toml; do \
+	  name=$$(basename $$config .toml); \
+	  ( OSSICLE_SLOTS=$(CURDIR)/build/slots signoff run -j $(CORES) $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; wait
 	@failed=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -71,7 +76,7 @@ check: test rules wiring signoff
 # Leaf benches and the whole mixer at the corners and where the ranges cross, once before the
 # corners count as closed; the output is recorded in the design notes
 crossings: deps netlists layout
-	@for bench in bias dac lo_swing if_buffer headroom twotone; do \
+	@for bench in bias bias_leaf dac lo_swing if_buffer headroom twotone; do \
 	  signoff sim signoff/crossings.toml $$bench --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold || exit 1; done
 
 # Picture of the drawn core for the design notes, committed with this generator

@@ -10,8 +10,8 @@ configuration, it simulates the drawn cells from their extracted layout, because
 schematics carry no estimated wire loads.
 
 The figures below come from the CI run of a clean clone on 25 December 2026: the two-tone
-bench of signoff/mixer.toml at tt, ss_cold and ff_hot, and signoff/crossings.toml for the
-crossings' two-tone runs and for every other column at all six. Every transient starts from the
+bench of signoff/mixer.toml at tt, ss_cold and ff_hot, its headroom bench at ss_cold, and
+signoff/crossings.toml for the crossings' two-tone runs and for every other column at the rest. Every transient starts from the
 settled state of the AC-coupled gates.
 
 Whole mixer and headroom
@@ -20,91 +20,172 @@ Whole mixer and headroom
 The saturation margins are the least Vds - Vdsat over 10 ns with the LO running and RF at rest,
 for every Gm device and for each quad switch while it carries more than half of its pair's
 current, given as Gm devices / switches. The troughs are the same figures under the -20 dBm
-two-tone and under a -10 dBm tone; they are printed, not judged.
+two-tone and under a -10 dBm tone; they are printed, not judged, and run only at ss_cold and
+ff_hot_low, where this note and the pending list read them. Gain and IIP3 are at the part's
+code (code 1). Main current, bleed and switch pair are per side at rest: the bleed is the sum of
+one side's bleed devices, and a switch pair joins one Gm drain to one IF node.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain, code 8
-     - IIP3, code 8
+     - Gain
+     - IIP3
      - Saturation, LO running
      - Main devices at rest
      - -20 dBm trough
      - -10 dBm trough
      - Main current
+     - Bleed
+     - Switch pair
      - Commutation
      - Peak terminal
    * - tt
-     - 5.92 dB
-     - +3.46 dBm
-     - +125.4 / +157.4 mV
-     - +99.4 mV
-     - +53.8 / +38.6 mV
-     - -6.1 / -37.0 mV
-     - 2.04 mA
-     - 2.7 %
+     - 5.75 dB
+     - +3.32 dBm
+     - +199.8 / +182.2 mV
+     - +108.2 mV
+     - not run
+     - not run
+     - 2.05 mA
+     - 1.69 mA
+     - 0.183 mA
+     - 3.6 %
      - 1.28 V
    * - ss_cold
-     - 6.51 dB
-     - +1.85 dBm
-     - +97.1 / +87.4 mV
-     - +98.9 mV
-     - +22.3 / -42.8 mV
-     - -35.8 / -118.7 mV
-     - 1.83 mA
+     - 6.48 dB
+     - +2.44 dBm
+     - +169.4 / +83.8 mV
+     - +90.4 mV
+     - +32.9 / -45.3 mV
+     - -30.0 / -119.9 mV
+     - 1.82 mA
+     - 1.40 mA
+     - 0.215 mA
      - 2.7 %
-     - 1.34 V
+     - 1.33 V
    * - ff_hot
-     - 5.07 dB
-     - +4.60 dBm
-     - +147.6 / +268.5 mV
-     - +75.5 mV
-     - +34.1 / +165.2 mV
-     - -22.5 / +99.3 mV
-     - 2.19 mA
-     - 3.6 %
+     - 4.65 dB
+     - +3.35 dBm
+     - +124.5 / +310.7 mV
+     - +109.7 mV
+     - not run
+     - not run
+     - 2.24 mA
+     - 1.96 mA
+     - 0.147 mA
+     - 2.7 %
      - 1.32 V
    * - ss_hot
-     - 3.74 dB
-     - +4.92 dBm
-     - +64.5 / +125.6 mV
-     - +8.2 mV
-     - -21.7 / +37.9 mV
-     - -63.6 / -15.6 mV
-     - 1.84 mA
+     - 3.45 dB
+     - +3.97 dBm
+     - +99.8 / +179.6 mV
+     - +35.9 mV
+     - not run
+     - not run
+     - 1.88 mA
+     - 1.46 mA
+     - 0.215 mA
      - 3.6 %
      - 1.18 V
    * - ff_hot_low
-     - 4.33 dB
-     - +3.91 dBm
-     - +87.5 / +78.4 mV
-     - +33.3 mV
-     - -15.1 / -15.9 mV
-     - -64.0 / -72.9 mV
-     - 2.02 mA
-     - 3.5 %
+     - 4.08 dB
+     - +3.40 dBm
+     - +121.1 / +125.1 mV
+     - +60.7 mV
+     - +9.2 / +32.5 mV
+     - -46.0 / -24.9 mV
+     - 2.06 mA
+     - 1.68 mA
+     - 0.195 mA
+     - 3.6 %
      - 1.12 V
    * - ff_cold
-     - 8.01 dB
-     - +2.65 dBm
-     - +163.1 / +142.7 mV
-     - +169.0 mV
-     - +78.6 / -11.1 mV
-     - +10.9 / -107.0 mV
-     - 2.21 mA
+     - 7.67 dB
+     - +1.84 dBm
+     - +245.5 / +186.9 mV
+     - +193.1 mV
+     - not run
+     - not run
+     - 2.24 mA
+     - 1.98 mA
+     - 0.130 mA
      - 2.7 %
-     - 1.39 V
+     - 1.40 V
 
 The commutation window is the share of the LO period in which both switches of a pair carry
 more than 10 % of its current, aimed at 15 % at most. The peak terminal voltage is the largest
 Vgs, Vgd or Vgb of any lv MOS over a two-tone transient, against 1.65 V (SG13G2 Process
 Specification, section 2, Process Control Parameters). The -10 dBm trough is listed as
-``dynamic`` in the pending list. Gain at code 1, the procedure's code at tt, reads 3.66 dB at
-ss_hot, 4.25 dB at ff_hot_low and 7.94 dB at ff_cold.
+``dynamic`` in the pending list. Gain at code 8 reads 3.53 dB at ss_hot, 4.17 dB at ff_hot_low
+and 7.75 dB at ff_cold.
+
+The bleed takes more of the main current at the fast corners, because its master follows the
+supply through its mirror chain (design failure "Bleed master follows the supply through its
+mirror chain"), so the switch pairs carry 0.13 mA at ff_cold against 0.215 mA at ss_cold.
+
+Before and after the saturated bias
+-----------------------------------
+
+The bias fix of design review L1 moved the figures below. "Before" is the design of the previous
+CI run: its two-tone bench at code 1 (``signoff sim signoff/mixer.toml twotone --at code=1`` on
+that commit, 25 December 2026) for gain, IIP3 and power, and its CI run for the rest. "After" is
+this CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Gain at tt, code 1
+     - 5.85 dB
+     - 5.75 dB
+   * - Gain at ss_cold, code 1
+     - 6.45 dB
+     - 6.48 dB
+   * - IIP3 at tt, code 1
+     - +3.45 dBm
+     - +3.32 dBm
+   * - IIP3 at ss_cold, code 1 (row iip3_trim)
+     - +1.86 dBm
+     - +2.44 dBm
+   * - Power at tt, code 1
+     - 11.62 mW
+     - 11.64 mW
+   * - P1dB at ss_cold
+     - -8.19 dBm
+     - -7.81 dBm
+   * - Gain at ss_hot, code 1 (row gain_crossing_trimmed)
+     - 3.66 dB
+     - 3.45 dB
+   * - LO at the quad gates, ss_hot and ss_cold
+     - 0.345 and 0.398 V
+     - 0.337 and 0.365 V
+   * - Main current at rest over the six conditions
+     - 1.83 to 2.21 mA
+     - 1.82 to 2.24 mA
+   * - Least saturation margin, LO running, every condition
+     - +64.5 mV (ss_hot)
+     - +83.8 mV (ss_cold)
+   * - Least bias source margin, every condition
+     - -143.7 mV (XMN3, ss_hot)
+     - +21.7 mV (XMP3, ss_cold)
+
+The LO tail now carries 2.41 to 3.16 mA where it carried 2.17 to 3.32 mA, and the swing at the
+quad gates follows its smaller spread. The main current is set by the same replica as before, so
+main_current in the pending list does not narrow. Gain at ss_hot fell by 0.2 dB. The
+saturated bleed takes more of the main current there (1.46 mA a side against about 1.23 mA), so
+each switch pair carries less, which is the likely cause; no run separated it from the rest of
+the fix.
 
 Leaf benches
 ------------
+
+The follower bench carries the mixer's rest current of 0.37 mA per side with 0.2 V peak per side
+at the load. Bias saturation is the least Vds - Vdsat at rest over the 48 current sources,
+mirrors and tails of mixer_bias, mixer_lo_buffer, mixer_if_buffer and the DAC units that the
+bias bench finds in the netlist, with the device that sets it.
 
 .. list-table::
    :header-rows: 1
@@ -114,51 +195,74 @@ Leaf benches
      - LO buffer current
      - Follower sink margin
      - Follower gain
+     - Bias saturation
+     - Bleed master
+     - LO tail
    * - tt
-     - 0.399 V
-     - 3.12 mA
+     - 0.389 V
+     - 3.05 mA
      - 278 mV
      - -1.86 dB
-   * - ss_cold
-     - 0.398 V
+     - +111.1 mV (LO tail)
+     - 140 uA
      - 2.81 mA
+   * - ss_cold
+     - 0.365 V
+     - 2.66 mA
      - 118 mV
      - -1.77 dB
+     - +21.7 mV (XMP3)
+     - 117 uA
+     - 2.41 mA
    * - ff_hot
-     - 0.386 V
-     - 3.41 mA
+     - 0.403 V
+     - 3.39 mA
      - 443 mV
      - -1.96 dB
+     - +106.3 mV (LO tail)
+     - 160 uA
+     - 3.13 mA
    * - ss_hot
-     - 0.345 V
-     - 2.85 mA
+     - 0.337 V
+     - 2.80 mA
      - 120 mV
      - -2.05 dB
+     - +38.3 mV (LO tail)
+     - 122 uA
+     - 2.54 mA
    * - ff_hot_low
-     - 0.348 V
-     - 3.07 mA
+     - 0.347 V
+     - 3.04 mA
      - 217 mV
      - -2.06 dB
+     - +62.7 mV (LO tail)
+     - 141 uA
+     - 2.89 mA
    * - ff_cold
-     - 0.445 V
-     - 3.39 mA
+     - 0.439 V
+     - 3.32 mA
      - 431 mV
      - -1.65 dB
+     - +142.0 mV (XMNQ2)
+     - 163 uA
+     - 3.16 mA
 
-The bias and DAC leaf benches were not run again after the redesign. The DAC reference diode is
-now sixteen units, which halves the unit current, and the dac bench reads it monotonic in each of
-10 mismatch samples at tt (CI run).
+The bias and DAC leaf decks have no row and are not part of the CI run. The dac bench, run
+through a command, reads the DAC monotonic in each of 10 mismatch samples at tt (CI run).
 
 Mismatch
 --------
 
 The project row dac_monotonic_mismatch holds the DAC monotonic, with mixer_bias, over 10
 fixed-seed samples at tt, and reads 1 in every sample.
-iip3_trim_mismatch runs the trim procedure on 4 samples. ``make iip2-mismatch`` runs the iip2
-bench on the same 10 fixed-seed samples at tt: the two-tone IIP2 of the extracted core at code 8
-and the model's IIP2 of the same sample, with the quad's own term (note "Error and noise model").
-The run below was made on the saturated-switch design on 25 December 2026 and took about
-30 minutes on two cores, beside other runs.
+iip3_trim_mismatch runs the trim procedure on 4 samples, and on a sample the trim bench runs
+only the procedure and the held code. ``make iip2-mismatch`` runs the iip2 bench on the same
+10 fixed-seed samples at tt: the two-tone IIP2 of the extracted core and the model's IIP2 of the
+same sample, with the quad's own term (note "Error and noise model"). The bench now runs at the
+part's code. The run below was made at code 8 on the saturated-switch design before the bias
+fix, on 25 December 2026, and took about 30 minutes on two cores, beside other runs; it was not
+repeated. In the CI run the 4 samples of iip2_model_error read errors of 0.62 to 7.08 dB at the
+part's code.
 
 .. list-table::
    :header-rows: 1

@@ -74,7 +74,8 @@ Figures
 
 Every figure below comes from the CI run of a clean clone (``.ci/run``, which runs
 ``signoff run`` on each configuration in signoff/) on 25 December 2026, except where the run is
-named. The source says what was simulated. "Extracted core" means mixer_gm, mixer_quad,
+named. Every bench runs the part at its trim code, code 1, unless the row names another. The
+source says what was simulated. "Extracted core" means mixer_gm, mixer_quad,
 mixer_load and mixer_trim_dac from Magic's capacitance extraction of their layout, with
 mixer_bias, mixer_lo_buffer and mixer_if_buffer from the schematic. "Model" means the error and
 noise model (note "Error and noise model"), whose parameters come from simulations of the
@@ -95,103 +96,109 @@ the worst of all six.
      - Run
    * - Conversion gain at tt
      - at least 3 dB
-     - 5.92 dB
+     - 5.75 dB
      - tt
      - extracted core
      - twotone, rows function_tt and gain_layout
    * - Conversion gain, every corner
      - at least 3 dB
-     - 5.07 dB
+     - 4.65 dB
      - ff_hot
      - extracted core
      - twotone, rows function and gain_layout
    * - Conversion gain where the ranges cross, code 8
      - at least 3 dB
-     - 3.74 dB
+     - 3.53 dB
      - ss_hot
      - extracted core
      - signoff/crossings.toml, twotone, row gain_crossing
-   * - The same at code 1, the procedure's code at tt
+   * - The same at the part's code
      - at least 3 dB
-     - 3.66 dB
+     - 3.45 dB
      - ss_hot
      - extracted core
      - signoff/crossings.toml, twotone, row gain_crossing_trimmed
    * - IIP3 at the procedure's code, every corner
      - at least 0 dBm
-     - +1.86 dBm
+     - +2.44 dBm
      - ss_cold
      - extracted core
      - trim, row iip3_trim
    * - IIP3 at the procedure's code, 4 mismatch samples
      - at least 0 dBm
-     - +3.40 dBm
-     - tt sample 1
+     - +2.75 dBm
+     - tt sample 2
      - extracted core
      - trim, row iip3_trim_mismatch
    * - IIP3 after trim, extracted core
      - at least -1 dBm
-     - +3.45 dBm
+     - +3.32 dBm
      - tt
      - extracted core
-     - trim_layout, row iip3_trim_layout
+     - trim, row iip3_trim_layout
    * - IIP3 gain of the procedure's code over code 0 (cancellation)
      - at least 3 dB
-     - +0.25 dB, out of reach
+     - +0.27 dB, out of reach
      - tt
      - extracted core
      - codesweep, row cancellation
    * - The same for the transconductor alone, beside it
      - none
-     - +8.74 dB (model), +9.21 dB (transistors)
+     - +7.20 dB (model), +7.65 dB (transistors)
      - tt
      - model and extracted mixer_gm
      - gm_alone
    * - Input 1 dB compression
      - at least -10 dBm
-     - -8.19 dBm
+     - -7.81 dBm
      - ss_cold
      - extracted core
      - trim, row p1db
    * - Code loss, every corner
      - at most 1 dB
-     - 0.013 dB
-     - tt
+     - 0.015 dB
+     - ss_cold
      - model
      - model, row code_loss
    * - Code loss, 10 mismatch samples
      - at most 1 dB
-     - 0.019 dB
-     - every sample
+     - 0.018 dB
+     - tt sample 9
      - model
      - model, row code_loss_mismatch
    * - Model's loss at the code that the procedure returns on transistors
      - at most 1 dB
-     - 0.020 dB
+     - 0.032 dB
      - ss_cold
      - model
      - trim, project row code_loss_part
    * - Code loss on transistors
      - at most 1 dB
-     - 0.014 dB
+     - 0.027 dB
      - tt
      - extracted core
      - codesweep, row code_loss_tt
    * - Model against transistors at the procedure's code
      - at most 2 dB
-     - 0.024 dB
-     - ss_cold
+     - 0.142 dB
+     - ff_hot
      - model and extracted core
      - trim, row model_error
+   * - The transistors' code-0 IIP3 as a predictor of the same, beside it
+     - none
+     - 0.274 dB
+     - tt
+     - extracted core
+     - trim, code0_error_db
    * - Model's transconductor, best code over code 0
      - at least 6 dB
-     - 8.74 dB
+     - 7.20 dB
      - tt
      - model
      - gm_alone, project row gm_cancellation
    * - Model's transconductor against mixer_gm, drains held
      - at most 1 dB
-     - 0.40 dB
+     - 0.38 dB
      - tt
      - model and extracted mixer_gm
      - gm_alone, project row gm_model_error
@@ -203,35 +210,41 @@ the worst of all six.
      - twotone, row power
    * - Least Vds - Vdsat, LO running, RF at rest
      - at least 0 mV
-     - +87.4 mV
+     - +83.8 mV
      - ss_cold
      - extracted core
      - headroom, row saturation
    * - The same, every corner and crossing
      - at least 0 mV
-     - +64.5 mV
+     - +99.8 mV
      - ss_hot
      - extracted core
-     - signoff/crossings.toml, headroom, row saturation_running
+     - signoff/crossings.toml, headroom, row saturation_running (ss_cold in the row above)
    * - Main devices at rest, LO at its mean, every corner and crossing
      - at least 0 mV
-     - +8.2 mV
+     - +35.9 mV
      - ss_hot
      - extracted core
-     - signoff/crossings.toml, headroom, row rest_margin_main
+     - headroom, rows rest_margin_main (crossings.toml, and mixer.toml at ss_cold)
    * - Quad switches at rest, LO at its crossing, every corner and crossing
      - at least 0 mV
-     - +431.8 mV
+     - +467.8 mV
      - ff_hot_low
      - extracted core
-     - signoff/crossings.toml, headroom, row rest_margin_quad
+     - headroom, rows rest_margin_quad (crossings.toml, and mixer.toml at ss_cold)
+   * - Every current source, mirror and tail of the bias, LO buffer, IF buffer and DAC at rest, every corner and crossing
+     - at least 0 mV, aim 30 mV
+     - +21.7 mV
+     - ss_cold
+     - extracted core
+     - signoff/crossings.toml, bias, project row bias_saturation
    * - LO at the quad gates, peak per side
      - at least 0.3 V
-     - 0.345 V
+     - 0.337 V
      - ss_hot
      - extracted core
      - signoff/crossings.toml, lo_swing, row lo_at_quad
-   * - Follower sink margin at the -10 dBm trough
+   * - Follower sink margin at 0.2 V peak per side
      - at least 0 mV
      - +117.6 mV
      - ss_cold
@@ -239,26 +252,26 @@ the worst of all six.
      - signoff/crossings.toml, if_buffer, row follower_sink
    * - Peak Vgs, Vgd and Vgb of every lv MOS
      - at most 1.65 V
-     - 1.39 V
+     - 1.40 V
      - ff_cold
      - extracted core
      - signoff/crossings.toml, stress, row terminal_voltage
    * - IIP2 of the extracted core, no mismatch
      - at least 45 dBm
-     - +70.3 dBm
+     - +69.8 dBm
      - tt
      - extracted core
-     - twotone_layout, row layout_iip2
+     - twotone, row layout_iip2
    * - IIP2 under mismatch, 10 samples (stretch)
      - at least 35 dBm
-     - +45.8 dBm
-     - tt sample 7
+     - +42.5 dBm
+     - tt sample 6
      - model
      - model, row iip2_model
    * - Model's IIP2 against the transistors, 4 samples
      - at most 6 dB
-     - 16.5 dB, missed
-     - tt sample 3
+     - 7.08 dB, missed
+     - tt sample 4
      - model and extracted core
      - iip2, project row iip2_model_error
    * - IIP2 under mismatch on transistors, 10 samples, beside it
@@ -266,10 +279,10 @@ the worst of all six.
      - +47.5 dBm
      - tt sample 7
      - extracted core
-     - ``make iip2-mismatch``, 25 December 2026
+     - ``make iip2-mismatch`` at code 8, before the bias fix, 25 December 2026
    * - DSB noise figure, estimate (stretch)
      - at most 12 dB
-     - 13.39 dB
+     - 14.05 dB
      - ff_hot
      - model on the extracted core's .noise and conversion gain
      - noise, row nf_dsb
@@ -285,9 +298,9 @@ the worst of all six.
      - ff_hot
      - extracted mixer_gm
      - signoff/mixer_gm.toml
-   * - mixer_quad current gain
+   * - mixer_quad current gain at 0.37 mA per side
      - at least 0.56
-     - 0.626
+     - 0.606
      - ff_hot
      - extracted mixer_quad
      - signoff/mixer_quad.toml
@@ -312,22 +325,34 @@ them) sets IIP3 about 10 dB below the transconductor's uncancelled IIP3, so remo
 transconductor's IM3 cannot move the mixer by 3 dB, and the row carries three recorded attempts
 (note "Cancellation and the back end's IM3").
 
+model_error compares the model with the transistors at the procedure's code, but the model
+calibrates its back end from a code-0 run at the same corner, and the code moves IIP3 by only
+about 0.27 dB. The transistors' own code-0 IIP3, taken as a prediction of the IIP3 at code 1,
+misses by 0.274, 0.229 and 0.272 dB at tt, ss_cold and ff_hot, against model_error of 0.049,
+0.082 and 0.142 dB. The row therefore shows that the model places the small step from code 0
+correctly, not that it predicts the back end.
+
 The model's IIP2 takes in the quad's own IM2 from each switch pair's DC curvature. With the
 switches saturated that curvature overstates the quad's IM2, and the model misses the
-transistors by 16.5 dB on the 4 samples of iip2_model_error, which stands in the pending list
-after three recorded attempts. On transistors the least of 10 samples reads +47.5 dBm
+transistors by up to 7.08 dB on the 4 samples of iip2_model_error at the part's code, which
+stands in the pending list after three recorded attempts. On transistors the least of 10 samples reads +47.5 dBm
 (``make iip2-mismatch``, note "Corners, crossings and mismatch"), so the stretch row iip2_model
 is shown with the transistors' figure beside it.
 
-At -20 dBm per tone the switch pairs' current touches zero at the peaks of the two-tone envelope
-at tt and ss_cold, because the bleed leaves them about 0.5 mA per side. The IM3 that this makes
-is part of the measured IIP3, and compression is judged by p1db.
+At rest each switch pair carries 0.13 to 0.215 mA over the corners and crossings (0.18 mA at
+tt), the main current less the bleed, so at -20 dBm per tone the pairs' current nears zero at
+the peaks of the two-tone envelope. The IM3 that this makes is part of the measured IIP3, and
+compression is judged by p1db. The pin sweep below shows where it begins.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The IF noise
 is taken from .noise on the extracted core with the switches held each way, and it is referred
 to the source with the conversion gain of a one-tone run at the same corner, counting the
-source noise in both sidebands (note "Error and noise model"). It reads 12.16 dB at tt,
-10.87 dB at ss_cold and 13.39 dB at ff_hot.
+source noise in both sidebands (note "Error and noise model"). It reads 12.70 dB at tt,
+11.30 dB at ss_cold and 14.05 dB at ff_hot. The design before the bias fix reads 12.24 dB at tt
+and 13.48 dB at ff_hot at the same code (``signoff sim`` of its noise bench, 25 December 2026),
+so the fix costs about 0.5 dB, most of it in IF noise (7.55 against 7.22 nV/√Hz at tt). The
+0.25 um bleed devices, which have more transconductance and drain noise at the same current,
+are the likely cause, but no run separated them from the rest of the fix.
 Holding the switches leaves out three terms:
 
 - the switches' own noise while both switches of a pair conduct around each LO crossing,
@@ -348,20 +373,27 @@ above and from ``make pinsweep`` on the same design, both of 25 December 2026.
 
 IIP3 against trim code at tt: the whole mixer on transistors (codesweep) and from the model,
 and the transconductor alone from the model and on transistors with its drains held
-(gm_alone). The model follows the mixer within 0.04 dB at every code, including the step from
+(gm_alone). The model follows the mixer within 0.11 dB at every code, including the step from
 code 0.
 
 .. image:: corners.png
 
-Conversion gain and IIP3 at code 8 over the sign-off corners and the crossings, both on the
-extracted core.
+Conversion gain and IIP3 at the part's code over the sign-off corners and the crossings, both on
+the extracted core.
 
 .. image:: pin_sweep.png
 
-Fundamental and worse IM3 at the IF against input power per tone at tt and code 8, from
-``make pinsweep`` on the extracted core, with the slope-1 and slope-3 lines fitted from -30 to
--20 dBm. The fundamental and the IM3 fall below their lines from -10 dBm per tone, as the
-mixer compresses.
+Left, the fundamental and the worse IM3 at the IF against input power per tone at tt, with the
+slope-1 and slope-3 lines fitted from -30 to -20 dBm. Right, the IIP3 that each level gives, at
+tt and at ss_cold, from ``make pinsweep`` (``signoff sim signoff/mixer.toml pinsweep --corner
+tt,ss_cold``) on the extracted core at the part's code.
+
+At tt the IM3 keeps a slope within 0.1 of 3 up to -20 dBm per tone, and the IIP3 read from a
+level falls from +3.68 dBm at -35 dBm to +3.32 dBm at -20 dBm. At ss_cold the slope reaches 3.18
+between -25 and -20 dBm, so the 3:1 region ends near -25 dBm, and the IIP3 falls from
++3.19 dBm to +2.44 dBm at -20 dBm. The IIP3 rows are read at -20 dBm, so at ss_cold they stand
+about 0.75 dB under the small-signal intercept, against 0.37 dB at tt. Above -15 dBm both
+corners compress.
 
 .. image:: core_layout.png
 

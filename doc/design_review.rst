@@ -22,27 +22,27 @@ Findings R1 to R14
      - Stack collapses at ss_cold under a -10 dBm tone, so P1dB fails while the rest margin passes.
      - serious
      - 100 ohm termination across the RF pins, PMOS bleed of 30 % into the Gm drains, headroom budgeted at -10 dBm with the LO running.
-     - Covered now for P1dB: trim bench p1db at every corner, -8.19 dBm worst at ss_cold on the extracted core (CI run of 25 December 2026). Open for the dynamic margin: with a -10 dBm tone and the LO running the headroom bench prints -64 mV on the Gm devices (ff_hot_low) and -119 mV on the conducting switches (ss_cold) (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
+     - Covered now for P1dB: trim bench p1db at every corner, -7.81 dBm worst at ss_cold on the extracted core at the part's code (CI run of 25 December 2026, with the saturated bias). Open for the dynamic margin: with a -10 dBm tone and the LO running the headroom bench prints -46 mV on the Gm devices (ff_hot_low) and -120 mV on the conducting switches (ss_cold) (design failure "Main devices leave saturation at the peaks of a -10 dBm tone"). Listed as ``dynamic``.
    * - R2
      - rppd spread breaks either the gain at ff_hot or the load drop at ss_cold.
      - serious
      - Bleed lets R_L rise at the same drop; gain designed with R_L at bcs and 85 C, headroom with R_L at wcs and -40 C.
-     - Covered now: rows function and gain_layout on the extracted core, 5.07 dB worst (ff_hot), and the crossings of R3 (CI run of 25 December 2026).
+     - Covered now: rows function and gain_layout on the extracted core, 4.65 dB worst (ff_hot) at the part's code, and the crossings of R3 (CI run of 25 December 2026, with the saturated bias).
    * - R3
      - The worst gain case (ss, 85 C, bcs) is not a sign-off corner.
      - serious
      - Gain designed to 4 dB there on the schematic.
-     - Covered now: signoff/crossings.toml holds ss, 1.08 V, 85 C with bcs passives as the corner ss_hot, and on the extracted core its row gain_crossing reads 3.74 dB there and 4.33 dB at ff_hot_low (CI run of 25 December 2026), short of the 4 dB design aim at ss_hot (design failure "Gain lost at the worst crossing").
+     - Covered now: signoff/crossings.toml holds ss, 1.08 V, 85 C with bcs passives as the corner ss_hot, and on the extracted core its row gain_crossing reads 3.53 dB there at code 8 and 3.45 dB at the part's code, and 4.17 dB at ff_hot_low (CI run of 25 December 2026, with the saturated bias), short of the 4 dB design aim at ss_hot (design failure "Gain lost at the worst crossing").
    * - R4
      - LO buffer cannot drive DC-coupled wide switches at 2.25 GHz.
      - serious
      - LO AC-coupled to the quad, gates biased at VB_QUAD from a replica, buffer at 3 mA.
-     - Covered now: row lo_at_quad in crossings.toml, 0.345 V worst (ss_hot) and 0.386 V at ff_hot on the extracted core, after the fix of design failure "LO swing short of 0.3 V at ff_hot" and the 275 ohm LO load (CI run of 25 December 2026).
+     - Covered now: row lo_at_quad in crossings.toml, 0.337 V worst (ss_hot) and 0.403 V at ff_hot on the extracted core (CI run of 25 December 2026, with the saturated bias), after the fix of design failure "LO swing short of 0.3 V at ff_hot" and the 275 ohm LO load.
    * - R5
      - IF follower clips at 1.08 V with its gate at VDD - 0.15 V.
      - serious
      - Follower gate biased at VDD through rppd, wide follower at low Vov, sink with small Vdsat.
-     - Covered now: row follower_sink in crossings.toml, 76 mV worst at ss_hot and 79 mV at ss_cold with 0.2 V peak per side at the load (signoff run of 25 December 2026); p1db at ss_cold.
+     - Covered now: row follower_sink in crossings.toml, +117.6 mV worst at ss_cold with 0.2 V peak per side at the load and the mixer's rest current of 0.37 mA per side (CI run of 25 December 2026); p1db at ss_cold.
    * - R6
      - Coupling start-up offsets fall in the DFT bins and fake IM2 and IM3.
      - serious
@@ -52,12 +52,12 @@ Findings R1 to R14
      - The auxiliary pair is not small-signal, so a gm3-only model misplaces the null.
      - serious
      - Termination halves the gate swing; the model uses the swept I(V) at the bench amplitude.
-     - Covered now: the model takes IM3 from the swept curves at the bench's gate amplitude (note "Error and noise model"). model_error reads 0.30 to 0.42 dB over tt, ss_cold and ff_hot on the extracted core, and gm_model_error 0.32 dB at tt (signoff run of 25 December 2026).
+     - Covered now: the model takes IM3 from the swept curves at the bench's gate amplitude (note "Error and noise model"). model_error reads 0.049, 0.082 and 0.142 dB at tt, ss_cold and ff_hot on the extracted core at the part's code, and gm_model_error 0.376 dB at tt (CI run of 25 December 2026, with the saturated bias). The trivial predictor of L5 reads 0.23 to 0.27 dB.
    * - R8
      - The model omits the quad's IM3.
      - serious
      - Back end budgeted above +16 dBm; the model calibrates the quad's share from a code-0 run.
-     - Open for the budget: the back end sets IIP3 near +4.1 dBm at tt, not +16 dBm (note "Cancellation and the back end's IM3"). Covered for the model: it calibrates the back end from the code-0 run at each corner and is compared at the procedure's code, model_error 0.42 dB worst at tt (signoff run of 25 December 2026).
+     - Open for the budget: the back end sets IIP3 near +4.1 dBm at tt, not +16 dBm (note "Cancellation and the back end's IM3"). Covered for the model: it calibrates the back end from the code-0 run at each corner and is compared at the procedure's code, model_error 0.142 dB worst at ff_hot (CI run of 25 December 2026, with the saturated bias). The back end alone sets +3.33 dBm at tt in the model.
    * - R9
      - Re-trimming at each corner is not a production trim.
      - serious
@@ -224,7 +224,7 @@ built yet, so most of them wait for that work.
      - Saturation was taken with the LO at its mean; with the LO running the switch that carries the current sat in triode and the main devices dipped at the LO crossings.
      - serious
      - Benches start from the settled state of the AC-coupled gates; 1.5 mA of bleed, the quad replica at the switches' density, a 341 ohm load and a 275 ohm LO load (design failure "On switches in triode with the LO running").
-     - Locked row saturation at ss_cold and project row saturation_running at every corner and crossing, both on the headroom bench with the LO running; the -20 dBm and -10 dBm troughs are printed, and the -10 dBm check stays listed as ``dynamic``.
+     - Locked row saturation at ss_cold and project row saturation_running at every corner and crossing, both on the headroom bench with the LO running; the -20 dBm and -10 dBm troughs are printed at ss_cold and ff_hot_low, where the datasheet reads them, and the -10 dBm check stays listed as ``dynamic``.
    * - K3
      - The noise estimate referred the held noise with pi/2 instead of the measured conversion gain.
      - serious
@@ -285,3 +285,62 @@ built yet, so most of them wait for that work.
      - minor
      - One set of figures from a measured run.
      - Row power in the CI run (README and datasheet take it from there).
+
+Findings L1 to L8
+-----------------
+
+L1 to L8 come from the review of the saturated-switch design and of the plan for the rest of
+the work, which read the netlists, benches and crossing logs and checked its serious findings
+with an operating point of the whole mixer on the extracted core. The figures below come from
+the CI run of a clean clone on 25 December 2026 (extracted core, the part's code) unless a line
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bleed reference sink XMN3 and the LO tail XMT sat in triode at every 1.08 V condition, so the bleed, the switch currents and the LO tail followed supply and temperature.
+     - serious
+     - Bleed devices and master at 0.25 um, XMN3 on a 2.5 uA/sq diode of its own, a 10/0.5 um tail unit at 2.5 uA/sq, and the LO gates biased from a replica of the pair's VGS over 0.2 V (design failure "Bleed reference sink and LO tail in triode at 1.08 V").
+     - Project row bias_saturation in crossings.toml over 48 sources, mirrors and tails: +21.7 mV worst (XMP3, ss_cold, unchanged by this fix), the LO tail +38.3 mV (ss_hot) and XMN3 +66 mV (ss_hot). The tail carries 2.41 to 3.16 mA and the bleed master 117 to 163 uA over the six conditions (bias bench). The headroom bench prints the bleed and each switch pair's current at rest, 0.13 to 0.215 mA a pair.
+   * - L2
+     - The divider's load is about half again the plan's, and the I/Q power row does not close as planned.
+     - serious
+     - The latch current is set on the extracted load of what it drives, and iq_power stays at 26 mW.
+     - Waits for the I/Q pair (iq_lo_at_quad, iq_power).
+   * - L3
+     - iq_startup would be judged before the divider's bias has settled.
+     - serious
+     - Divider bias networks of 10 to 20 ns, a 100 ns supply ramp and a run of about 300 ns.
+     - Waits for the I/Q pair (iq_startup).
+   * - L4
+     - The remaining work would push CI towards its hard limit.
+     - serious
+     - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, the headroom troughs run only at ss_cold and ff_hot_low, the rest margins at ss_cold come from the mixer's own headroom run, and ``make signoff`` holds every ngspice run of the mixer and the crossings to one slot a core.
+     - The CI wall time that .ci/run prints, and the note "Simulation time" with the CPU of every bench at tt. ci_time stays in the pending list while CI is over 30 minutes.
+   * - L5
+     - The model's IIP3 agreement is close to a tautology, because the back end is calibrated from a code-0 run at the same corner.
+     - minor
+     - The trim bench prints, beside model_error, the error that the transistors' own code-0 IIP3 makes as a prediction of the IIP3 at the chosen code.
+     - Trim bench: model_error 0.049, 0.082 and 0.142 dB at tt, ss_cold and ff_hot, against 0.274, 0.229 and 0.272 dB for the code-0 predictor. The model does better than the trivial predictor by 0.13 to 0.22 dB, which is about all that the code moves IIP3.
+   * - L6
+     - Most rows ran at code 8, while every part ships at code 1.
+     - minor
+     - spice/part.spice holds the part's code once; every bench and deck takes it, and a row that needs another code names it with ``at``.
+     - Every whole-mixer bench prints ``code = 1``; gain_crossing names code 8 and gain_crossing_trimmed runs at the part's code.
+   * - L7
+     - IIP3 was measured where the IM3 slope had begun to steepen at ss_cold.
+     - minor
+     - ``make pinsweep`` runs at tt and at ss_cold, and the datasheet plots IIP3 against input level at both.
+     - ``make pinsweep`` on the extracted core, recorded in the datasheet (section Plots).
+   * - L8
+     - Stale leaf benches: if_buffer.sp injected 1.4 mA per side, and the bias bench printed no saturation figure.
+     - minor
+     - The IF buffer, quad and load leaf benches carry the mixer's rest current of 0.37 mA per side (the quad's IF nodes sit at the load's rest level), and bias_leaf loads IB_LO with the LO buffer and prints the bleed reference and the LO feed with their margins.
+     - Rows follower_sink (+117.6 mV, ss_cold), current_gain (0.606, ff_hot) and if_pole (0.78 GHz, ss_cold); the bias bench's row bias_saturation.

@@ -359,7 +359,9 @@ The fix has three parts:
   A PMOS mirror at 0.3 uA/sq feeds the replica, so it saturates with about 0.14 V of Vsd, and
   the pair is 64 um wide, which takes about 25 mV off its VGS.
 
-The mixer_gm layout kept its pitch, and its DRC and LVS pass with the shorter bleed.
+The mixer_gm layout kept its pitch, and its DRC and LVS pass with the shorter bleed. The noise
+estimate rose by about 0.5 dB with the fix (12.70 against 12.24 dB at tt, 14.05 against
+13.48 dB at ff_hot, both at code 1), most likely from the shorter bleed devices.
 
 Mirror units of unequal finger width
 ------------------------------------

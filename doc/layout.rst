@@ -17,7 +17,8 @@ Floorplans
 
 - mixer_gm (127.4 x 73 um). The main pair is interdigitated ABBA with a dummy at each end.
   The auxiliary pair and its replica share one array, PNXXNP three times, with two dummies at
-  each end. The PMOS bleed is an ABBA row with dummies. The coupling capacitors sit at the
+  each end. The PMOS bleed is an ABBA row with dummies, each unit two 5/0.25 um fingers (design
+  failure "Bleed reference sink and LO tail in triode at 1.08 V"). The coupling capacitors sit at the
   corners and under the arrays, each gate resistor under its own capacitor as straight rppd
   stripes. GM_P and GM_N leave the arrays on Metal5 at the two ends of the rows, sized for
   2.6 mA per side, with their pins on the top edge where the quad abuts.

@@ -113,8 +113,8 @@ at 50 MHz, from a 10 uA test current at IFL_P and IFL_N in the feedthrough run (
 tt).
 
 *G* is the conversion from drain current to IF volts. The model bench takes it from its code-0
-two-tone run, and the iip2 bench from a one-tone run at -30 dBm and code 8 (the same 9 ns
-length), so that neither uses the IM2 of a two-tone run.
+two-tone run, and the iip2 bench from a one-tone run at -30 dBm at the part's code (the same
+9 ns length), so that neither uses the IM2 of a two-tone run.
 
 On the design before the saturated-switch redesign the curvature was large because the switches
 nearly stopped conducting at every LO crossing. In a two-tone run of that extracted core at tt, with no mismatch and on samples 1 and 2 (scratch
@@ -215,7 +215,7 @@ Noise estimate
 --------------
 
 ngspice has no periodic noise analysis, so the noise bench estimates the DSB noise figure from
-two runs at its own corner, both at code 8:
+two runs at its own corner, both at the part's code:
 
 - ``.noise`` with the quad's gate nets forced 0.3 V either side of VB_QUAD, once with the QP
   switches on and once with the QN switches on. It gives the noise density at the IF output
@@ -261,8 +261,8 @@ of the circuit is counted at that frequency through the held path. We leave out:
 The first two can only add noise, so the mixer's DSB figure is expected above the estimate.
 
 The figures below come from the noise bench in the CI run of 25 December 2026, on the extracted
-core at code 8. Each noise figure is an estimate from ``.noise`` with the switches held,
-referred with the conversion gain of the same corner.
+core at the part's code, with the saturated bias. Each noise figure is an estimate from ``.noise``
+with the switches held, referred with the conversion gain of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -276,31 +276,31 @@ referred with the conversion gain of the same corner.
      - nf_dsb_db
      - nf_dsb_half_pi_db
    * - tt
-     - 4.78 dB
-     - 0.22 dB
-     - 4.56 dB
-     - 10.47 dB
-     - 6.03 dB
-     - 12.16 dB
-     - 11.57 dB
+     - 4.67 dB
+     - 0.04 dB
+     - 4.63 dB
+     - 10.37 dB
+     - 5.85 dB
+     - 12.70 dB
+     - 12.03 dB
    * - ss_cold
      - 5.85 dB
-     - 1.18 dB
-     - 4.67 dB
-     - 11.20 dB
-     - 6.66 dB
-     - 10.87 dB
-     - 10.19 dB
+     - 1.13 dB
+     - 4.72 dB
+     - 11.21 dB
+     - 6.60 dB
+     - 11.30 dB
+     - 10.57 dB
    * - ff_hot
-     - 3.44 dB
-     - -1.02 dB
-     - 4.46 dB
-     - 9.51 dB
-     - 5.15 dB
-     - 13.39 dB
-     - 12.87 dB
+     - 3.15 dB
+     - -1.43 dB
+     - 4.58 dB
+     - 9.22 dB
+     - 4.76 dB
+     - 14.05 dB
+     - 13.42 dB
 
-The conversion gain lies 4.47 to 4.67 dB below the held gain, not the 3.92 dB of π/2. Before the
+The conversion gain lies 4.58 to 4.72 dB below the held gain, not the 3.92 dB of π/2. Before the
 saturated-switch redesign the ratio was 4.85 to 5.24 dB, and the estimate rose from 11.06 to
 12.21 dB at tt and from 12.27 to 13.10 dB at ff_hot when the measured gain replaced π/2
 (``signoff sim`` runs of 25 December 2026 on that design). The IF noise of the two held states
@@ -313,9 +313,9 @@ two cores when it runs alone, most of it in the transient.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from the CI run of 25 December 2026 on the extracted core, at tt: the
-benches gm_alone and model for the model, gm_alone for the drains-held transconductor, and
-codesweep for the whole mixer on transistors.
+The figures below are from the CI run of 25 December 2026 on the extracted core with the
+saturated bias, at tt: the benches gm_alone and model for the model, gm_alone for the
+drains-held transconductor, and codesweep for the whole mixer on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -324,39 +324,41 @@ codesweep for the whole mixer on transistors.
      - Model
      - Transistors
    * - Transconductor alone, code 0
-     - +14.73 dBm
-     - +14.66 dBm
+     - +14.92 dBm
+     - +14.85 dBm
    * - Transconductor alone, code 1 (the model's best)
-     - +23.47 dBm
-     - +23.87 dBm
+     - +22.13 dBm
+     - +22.50 dBm
    * - Whole mixer, code 0 (the calibration)
-     - +3.20 dBm
-     - +3.20 dBm
+     - +3.04 dBm
+     - +3.04 dBm
    * - Whole mixer, code 1 (the procedure's code on transistors)
-     - +3.43 dBm
-     - +3.45 dBm
+     - +3.27 dBm
+     - +3.32 dBm
    * - Whole mixer, code 15
-     - +3.41 dBm
-     - +3.44 dBm
+     - +3.24 dBm
+     - +3.34 dBm
 
-Main pair at tt: gm1 14.5 mS, gm3 -0.080 A/V³ per half. The auxiliary half at code 8 gives
-0.30 mS and +0.115 A/V³. With the main devices further from triode than in the first design,
+Main pair at tt: gm1 14.6 mS, gm3 -0.076 A/V³ per half. The auxiliary half at code 8 gives
+0.30 mS and +0.116 A/V³. With the main devices further from triode than in the first design,
 their gm3 is smaller, and the DAC reference is sixteen units so that the null still sits near
 code 1 (design failure "A wide main pair lost the cancellation").
 
-Both the model and the transistors gain about 0.24 dB from code 0 to code 1 and stay within
-0.05 dB from code 1 to 15, because the back end holds the mixer's IIP3. model_error reads
-0.017 dB at tt, 0.024 dB at ss_cold and 0.012 dB at ff_hot, and 0.004 to 0.074 dB on the 4
-mismatch samples of the trim bench. The procedure returns code 1 on transistors at every corner
-and in every sample. The model's own procedure returns code 1 or 2, its best code lies at 3 to 7,
-and the project row code_loss_part, the model's loss at the transistors' code, reads 0.020 dB at
-worst (ss_cold).
+Both the model and the transistors gain about 0.23 to 0.27 dB from code 0 to code 1 and stay
+within 0.1 dB from code 1 to 15, because the back end holds the mixer's IIP3. model_error reads
+0.049 dB at tt, 0.082 dB at ss_cold and 0.142 dB at ff_hot. The transistors' own code-0 IIP3,
+taken as the same prediction, misses by 0.274, 0.229 and 0.272 dB, so the row mostly shows that
+the model places the step from code 0. The procedure returns code 1 on transistors at every
+corner and in samples 1, 3 and 4 of the trim bench, and code 3 in sample 2. The model's own
+procedure returns code 1 to 3, its best code lies at 1 to 8, and the project row
+code_loss_part, the model's loss at the transistors' code, reads 0.032 dB at worst (ss_cold).
 
 Under mismatch the project row iip2_model_error compares the model's IIP2 with the two-tone
 IIP2 of the extracted core on the same 4 samples at tt, at most 6 dB with an aim of 3 dB. It
-read 0.67 to 1.40 dB on the design before the saturated-switch redesign, and misses at 16.5 dB
-on the landed design (section IIP2 under mismatch), where it stands in the pending list after
-three recorded attempts. Before the quad's own term was taken in, the model read 6 to 31 dB
+read 0.67 to 1.40 dB on the design before the saturated-switch redesign, missed at 16.5 dB on
+that design at code 8, and reads 0.62 to 7.08 dB at the part's code with the saturated bias
+(CI run of 25 December 2026), where it stands in the pending list after three recorded
+attempts. Before the quad's own term was taken in, the model read 6 to 31 dB
 above the transistors in 9 of 10 samples on the schematic of the first design.
 
 Cost

@@ -123,9 +123,13 @@ def corner_data(build):
             "corners": corners,
             "gain": [log.value("gain_db") for log in logs],
             "iip3": [log.value("iip3_dbm") for log in logs],
+            "codes": [log.code("code") for log in logs],
             "logs": logs,
         })
-    return {"groups": groups, "limit": gain_limit()}
+    codes = {code for group in groups for code in group["codes"]}
+    if len(codes) != 1:
+        raise PlotError(f"the corner runs are at codes {sorted(codes)}, not at one code")
+    return {"groups": groups, "limit": gain_limit(), "code": codes.pop()}
 
 
 def sweep_data(build, corner):
@@ -204,7 +208,7 @@ def plot_corners(data, path):
         axis.set_xlim(-0.5, len(names) - 0.5)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    plot.suptitle("Gain and IIP3 at code 8 over the corners and crossings, -20 dBm per tone", fontsize=11)
+    plot.suptitle(f"Gain and IIP3 at code {data['code']} over the corners and crossings, -20 dBm per tone", fontsize=11)
     caption = "\n".join(f"{provenance(group['logs'])} ({', '.join(group['corners'])})" for group in groups)
     finish(plot, caption, path)
 

@@ -1,9 +1,12 @@
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 from ossicle import tones
@@ -108,17 +111,42 @@ def twotone_deck(header_text, netlist, code, pin=-20.0, tones=2, stop="25n", pow
 
 
 # NGSPICE RUNS AT ONCE
-# make signoff gives every bench process a share of the cores in OSSICLE_RUNS. Runs queue on it
-# here, below the benches' own thread pools, so nested pools cannot start more than the share.
-def run_slots(text):
-    if text is None:
-        return None
-    if not text.strip().isdigit() or int(text) < 1:
-        raise SimulationError(f"OSSICLE_RUNS={text!r} is not a count of at least 1")
-    return threading.BoundedSemaphore(int(text))
+# make signoff names a folder of slot files in OSSICLE_SLOTS, one file a core. A run holds a lock
+# on one of them while ngspice runs, so the bench processes of a configuration, with their own
+# thread pools, never run more ngspice processes at once than there are files.
+SLOT_POLL = 0.2  # s between attempts while every slot is taken
 
 
-_slots = run_slots(os.environ.get("OSSICLE_RUNS"))
+class Slots:
+    def __init__(self, folder):
+        self.files = sorted(Path(folder).glob("slot*"))
+        if not self.files:
+            raise SimulationError(f"OSSICLE_SLOTS={folder}: no slot files there")
+
+    @contextlib.contextmanager
+    def held(self):
+        while True:
+            for path in self.files:
+                handle = open(path, "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield path
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(SLOT_POLL)
+
+
+def slots(folder):
+    return Slots(folder) if folder else None
+
+
+_slots = slots(os.environ.get("OSSICLE_SLOTS"))
 
 
 def run(deck, folder, name):
@@ -126,11 +154,8 @@ def run(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    if _slots is None:
+    with _slots.held() if _slots else contextlib.nullcontext():
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    else:
-        with _slots:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):

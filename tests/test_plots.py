@@ -33,10 +33,10 @@ def build(tmp_path):
     write_log(spec / "gm_alone" / "tt", "command.log",
               {"best_code": 1, "transistor_iip3_code0_dbm": "13.6", "transistor_iip3_best_dbm": "23.8"})
     for corner in ("tt", "ss_cold", "ff_hot"):
-        write_log(spec / "twotone" / corner, "command.log", {"gain_db": "4.9", "iip3_dbm": "3.5", "im3_side_high": 0})
+        write_log(spec / "twotone" / corner, "command.log", {"code": 1, "gain_db": "4.9", "iip3_dbm": "3.5", "im3_side_high": 0})
     for corner in ("ss_hot", "ff_hot_low", "ff_cold"):
         write_log(tmp_path / "build" / "signoff" / "crossings" / "spec" / "twotone" / corner, "command.log",
-                  {"gain_db": "3.5", "iip3_dbm": "3.2"}, cells=SCHEMATIC)
+                  {"code": 1, "gain_db": "3.5", "iip3_dbm": "3.2"}, cells=SCHEMATIC)
     for corner in ("tt", "ss_cold"):
         sweep = {"code": 1}
         for pin in range(-35, 0, 5):
@@ -119,3 +119,10 @@ def test_unknown_netlist_fails(build, tmp_path):
     run = run_plots(build, tmp_path / "out")
     assert run.returncode != 0
     assert "cells.spice" in run.stderr
+
+
+def test_corner_runs_at_two_codes_fail(build, tmp_path):
+    edit(build / "signoff" / "mixer" / "spec" / "twotone" / "ss_cold" / "command.log", "code = 1", "code = 8")
+    run = run_plots(build, tmp_path / "out")
+    assert run.returncode != 0
+    assert "codes [1, 8]" in run.stderr

@@ -1,3 +1,4 @@
+import threading
 from pathlib import Path
 
 import pytest
@@ -147,17 +148,35 @@ def test_corner_missing_fails(monkeypatch):
 
 # RUN SLOTS
 
-def test_run_slots_unset_means_no_limit():
-    assert sim.run_slots(None) is None
+def test_no_slot_folder_means_no_limit():
+    assert sim.slots("") is None and sim.slots(None) is None
 
 
-def test_run_slots_take_a_count():
-    slots = sim.run_slots("2")
-    assert slots.acquire(blocking=False) and slots.acquire(blocking=False)
-    assert not slots.acquire(blocking=False)
-
-
-@pytest.mark.parametrize("text", ["", "0", "-1", "two", "1.5"])
-def test_run_slots_reject_a_bad_share(text):
+def test_empty_slot_folder_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
-        sim.run_slots(text)
+        sim.slots(tmp_path)
+
+
+def test_a_taken_slot_waits_for_its_release(tmp_path):
+    (tmp_path / "slot0").touch()
+    pool = sim.slots(tmp_path)
+    entered = threading.Event()
+
+    def second():
+        with pool.held():
+            entered.set()
+
+    with pool.held():
+        waiter = threading.Thread(target=second)
+        waiter.start()
+        assert not entered.wait(3 * sim.SLOT_POLL)
+    assert entered.wait(10)
+    waiter.join()
+
+
+def test_two_slots_hold_two_runs(tmp_path):
+    for index in range(2):
+        (tmp_path / f"slot{index}").touch()
+    pool = sim.slots(tmp_path)
+    with pool.held() as first, pool.held() as second:
+        assert first != second
