@@ -142,12 +142,12 @@ rows of signoff/crossings.toml since the fix of K1.
      - The 'tool:' row on crossings was false, since a configuration of the project can define corners with their passives.
      - serious
      - signoff/crossings.toml defines ss_hot, ff_hot_low and ff_cold with the project's rows; the header swap and its bench are gone.
-     - signoff run of crossings.toml in CI; gain_crossing reads 3.74 dB worst, at ss_hot, on the extracted core.
+     - signoff run of crossings.toml in CI; gain_crossing reads 3.53 dB worst, at ss_hot, on the extracted core (CI run of 25 December 2026, with the saturated bias).
    * - F3
      - The LO reached the quad gates at 0.271 V per side at ff_hot, near-sinusoidal.
      - serious
-     - The LO buffer's gates are biased at three quarters of VDD, so its pair keeps headroom at 1.32 V, with 4.4 um loads and 2 pF quad coupling. No tail current was added.
-     - row lo_at_quad in crossings.toml: 0.345 V worst (ss_hot), 0.399 V at tt. The headroom bench prints the commutation window, 2.7 to 3.6 % of the LO period over the six corners (CI run of 25 December 2026).
+     - The LO buffer's gates were biased at three quarters of VDD, so its pair kept headroom at 1.32 V, with 4.4 um loads and 2 pF quad coupling. No tail current was added. Since L1 the gates take their bias from a replica of the pair's VGS over 0.2 V.
+     - row lo_at_quad in crossings.toml: 0.337 V worst (ss_hot), 0.389 V at tt. The headroom bench prints the commutation window, 2.7 to 3.6 % of the LO period over the six corners (CI run of 25 December 2026, with the saturated bias).
    * - F4
      - Gate peaks above VDD were not compared with the kit's limit.
      - serious
@@ -323,7 +323,7 @@ says otherwise.
      - The remaining work would push CI towards its hard limit.
      - serious
      - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, the headroom troughs run only at ss_cold and ff_hot_low, the rest margins at ss_cold come from the mixer's own headroom run, and ``make signoff`` holds every ngspice run of the mixer and the crossings to one slot a core.
-     - The CI wall time that .ci/run prints, and the note "Simulation time" with the CPU of every bench at tt. ci_time stays in the pending list while CI is over 30 minutes.
+     - The CI wall time that .ci/run prints, 1,716 s on a clean clone against the 30-minute aim, and the note "Simulation time" with the CPU of every bench at tt. ci_time has left the pending list.
    * - L5
      - The model's IIP3 agreement is close to a tautology, because the back end is calibrated from a code-0 run at the same corner.
      - minor

@@ -101,7 +101,9 @@ fell into the pair's triode region. The gates are now biased at three quarters o
 rppd divider with its own MIM, the loads are 4.4 um long and the quad coupling is 2 pF. The
 LO at the quad gates reads 0.348 V at the worst crossing and 0.41 V at tt, with no more tail
 current (crossings.toml, row lo_at_quad, 25 December 2026), and the buffer gates peak near
-1.25 V instead of 1.58 V.
+1.25 V instead of 1.58 V. The divider left the tail in triode at 1.08 V, and the gates now take
+their bias from a replica of the pair's VGS (design failure "Bleed reference sink and LO tail in
+triode at 1.08 V").
 
 Main devices leave saturation at the peaks of a -10 dBm tone
 ------------------------------------------------------------

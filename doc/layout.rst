@@ -67,9 +67,9 @@ ff_hot), and ``make wiring`` for the Gm drains.
      - monotonic over codes 0 to 15
      - met at every corner
 
-The Gm drains carry 16.3 and 15.8 fF in mixer_gm and 16.6 fF each in mixer_quad, most of the
-latter inside the switches' own Metal1. Joined, GM_P and GM_N carry 32.9 and 32.4 fF against
-the budget of 40 fF. The pins of the two cells are 6.7 um apart per side (x = 18.7 um in
+The Gm drains carry 16.7 and 16.2 fF in mixer_gm and 16.6 fF each in mixer_quad, most of the
+latter inside the switches' own Metal1. Joined, GM_P and GM_N carry 33.3 and 32.8 fF against
+the budget of 40 fF (``make wiring`` in the CI run of 25 December 2026, with the 0.25 um bleed). The pins of the two cells are 6.7 um apart per side (x = 18.7 um in
 mixer_gm, 12 um in mixer_quad), so the top level needs a short jog that neither figure holds.
 
 Own rule check

@@ -1,62 +1,98 @@
 Simulation time
 ===============
 
-Every ngspice run is single-threaded. The trim bench runs its three tester codes side by side
-and codesweep runs four codes at a time, each in its own folder. signoff runs the corners and
-samples of a bench side by side, and ``make signoff`` runs the configurations side by side, so
-the wall time of the check is set by the mixer's configuration.
+Every ngspice run is single-threaded. The drawn cells are simulated from Magic's extraction,
+which holds about 1,900 coupling capacitors and one device per finger, so the mixer's benches and
+the crossings run with KLU (design failure "Extracted runs twenty times slower"). Every
+transient of the whole mixer starts from the settled state of the AC-coupled gates. Finding it
+costs one operating point and two to four LO-only runs of four LO periods, about a third of a
+two-tone run, once per condition, code and sample in each bench process.
 
-The drawn cells are simulated from Magic's extraction, which holds about 1,900 coupling
-capacitors and one device per finger. The mixer's benches and the crossings therefore run with
-KLU (design failure "Extracted runs twenty times slower").
+Sharing the cores
+-----------------
 
-Every transient of the whole mixer starts from the settled state of the AC-coupled gates
-(design failure "Benches ran before the AC-coupled gates had settled"). Finding it costs one
-operating point and two to four LO-only runs of 1.8 ns, about a third of a two-tone run, once
-per condition, code and sample in each bench process, because the state does not depend on the
-RF level.
+``make signoff`` runs the four drawn leaves first, two cores each. It then runs the mixer and
+the crossings side by side with ``signoff run -j 8``, and every ngspice run of their benches
+takes one of eight slot files in build/slots (``OSSICLE_SLOTS``) for as long as it runs. The
+benches' own thread pools queue on the slots, so no more than eight ngspice processes run at
+once. The decks with rows (dac, lo_swing and if_buffer)
+run through benches/deck.py for the same reason. The benches' time limits are 60 minutes, and
+30 for the decks and the bias bench, because a bench that waits for slots is timed while it
+waits.
 
 Bench CPU time
 --------------
 
-CPU time is user plus system time of ``signoff sim signoff/mixer.toml BENCH --corner tt``,
-measured with ``/usr/bin/time`` on 25 December 2026 on this machine (8 cores), with the four
-core cells extracted. Five benches ran at once, so the wall times are longer than alone.
+CPU time is user plus system time of ``signoff sim CONFIG BENCH --corner tt`` (with
+``--samples 2`` where a row has samples), measured with ``/usr/bin/time`` on this tree on
+25 December 2026, with the benches sharing eight slots.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 50
+   :widths: 22 12 50
 
    * - Bench
      - CPU at tt
      - Runs
    * - twotone
-     - 93 s
-     - one two-tone transient (25 ns), over the 60 s asked of a two-tone run
-   * - trim, tt with 4 mismatch samples
-     - 2,717 s
-     - five trim runs of about 540 s each (three tester codes, the held code, one small-signal run and six P1dB probes), 545 s of wall time
+     - 87 s
+     - one settled two-tone transient (25 ns)
+   * - trim
+     - 615 s
+     - three tester codes, the held code, the model (DC sweeps, gate transfer and a code-0 two-tone), one small-signal and six P1dB one-tone runs
+   * - trim, each mismatch sample
+     - 366 s
+     - the three tester codes and the held code only (1,347 s with 2 samples beside the nominal run)
    * - codesweep
-     - 1,331 s
-     - 16 codes and the one-tone self-test, four at a time, 565 s of wall time
+     - 1,444 s
+     - 16 codes and the one-tone self-test, four at a time
    * - headroom
-     - 73 s
-     - one operating point and two transients (commutation window and the -10 dBm tone)
+     - 68 s
+     - operating point and the 10 ns LO-only transient
+   * - headroom at ss_cold
+     - 168 s
+     - the same and the -20 dBm and -10 dBm troughs, which run only at ss_cold and ff_hot_low
+   * - model
+     - 101 s
+     - DC sweeps, gate transfer, operating point and a code-0 two-tone at one condition
+   * - model, each mismatch sample
+     - 298 s
+     - the same with the feedthrough and commutation transients (696 s with 2 samples)
+   * - iip2, each mismatch sample
+     - 296 s
+     - a one-tone conversion run, a two-tone run and the model's runs, one at a time (591 s for 2 samples)
+   * - gm_alone
+     - 90 s
+     - the model's transconductor at every code and two drains-held transients of mixer_gm
    * - noise
-     - 6.4 s
-     - one noise analysis per switch state, sparse solver
+     - 52 s
+     - two noise analyses (sparse solver) and a 9 ns one-tone run
+   * - dac, each mismatch sample
+     - 4 s
+     - one DC sweep over the 16 codes
+   * - stress
+     - 104 s
+     - one settled two-tone transient with every terminal voltage saved
+   * - bias
+     - 4 s
+     - two operating points
+   * - lo_swing
+     - 22 s
+     - one 8.1 ns transient of the LO buffer on the quad
+   * - if_buffer
+     - 4 s
+     - one 12 ns transient of the followers
+   * - diagnose (no row, not in CI)
+     - 581 s
+     - the transconductor alone, the mixer with its IF nodes held and behind an ideal cascode at four codes
+   * - pinsweep (make pinsweep, not in CI)
+     - 1,101 s
+     - seven two-tone levels at tt and at ss_cold, four at a time; both corners, from the shell's time on the clean clone after CI
 
-These times were taken before the settled start, the crossings on the extracted core, the noise
-command bench and the iip2 bench were added, and were not taken again. The headroom bench now
-runs an operating point and three settled transients (10 ns with the LO alone, the 25 ns
-two-tone and 9 ns at -10 dBm), the noise bench two noise analyses and a 9 ns one-tone run, and
-the iip2 bench about 4.7 minutes a sample on one core. The benches of the error and noise model
-were added later than the table too. Each
-model condition adds one two-tone run at code 0 (about 93 s) to its DC sweeps, AC points and
-operating point (about 20 s of wall time together), so trim now runs five two-tone runs (four
-where the corner is the tester condition, whose own run at the chosen code serves), the
-model bench one at tt and two at ss_cold and ff_hot, with a feedthrough transient beside it on
-each mismatch sample, and gm_alone two drains-held transients of mixer_gm.
+Sign-off runs each bench at its rows' corners and samples, so the CI run adds up to about
+12,400 s of CPU: the mixer about 10,600 s (the model on 10 samples about 3,000 s, trim at three
+corners and 4 samples about 3,600 s, codesweep 1,440 s and iip2 on 4 samples 1,180 s) and the
+crossings about 1,800 s. On eight cores that alone is about 26 minutes.
 
 A two-tone run on the extracted core misses the 60 s budget by about half. Most of its time
 goes into the coupling capacitors; joining the fingers would halve it but changes the gate
@@ -65,24 +101,19 @@ capacitance, so we have not done it.
 CI wall time
 ------------
 
-``.ci/run`` on a clean clone, with an empty HOME, took 2,817 s of wall time on 25 December
-2026, against the 30 minutes that CI aims at. The mixer's configuration took 2,695 s for its
-rows and 84 s for its two planted faults, and the crossings' configuration, now on the extracted
-core, 1,416 s beside it, with the four drawn cells' configurations. The run before this change
-took 1,355 s. The added cost is the crossings on the extracted core at six corners (the headroom
-bench with its settled transients, two-tone runs at two codes, the stress and leaf benches), the
-iip2 bench on 4 samples, the noise bench's one-tone runs and the settling runs in front of every
-transient. The last minutes of the run had a ``make pinsweep`` beside them. A second run on the
-final commit, with nothing beside it, took 2,224 s, with every verdict and figure the same.
+``.ci/run`` on a clean clone of commit 39ac9f4, which holds the design and benches of these
+figures, with an empty HOME, took 1,716 s of wall time and 11,849 s of CPU on 25 December 2026, under the 30 minutes that CI aims at. The drawn leaves took
+about a minute and a half, the crossings 610 s of checks beside the mixer, and the mixer 1,559 s
+for its rows and 84 s for its two planted faults. The last minutes held only the iip2 bench's
+four samples, whose runs follow one another within each sample.
 
-Nothing was moved out of CI in this change, because each of these benches carries a row. The
-CI time stands in the pending list as ``ci_time``. The cheapest cuts are the headroom bench's
-printed troughs at the crossings, which no row judges, and a looser settling tolerance.
-
-The benches' time limits (``minutes``) were raised to 15 to 45 minutes, because under the
-load of the full run an extracted two-tone run takes five to ten times as long as alone, and
-the first full run timed out the crossings' two-tone, headroom and stress benches at 5 and
-10 minutes.
+An earlier commit of this change, which ran the mixer on two bench processes of three runs each
+beside the crossings on two single runs, took 3,642 s and 14,810 s of CPU with every figure the
+same: the
+crossings finished after 19 minutes and left their cores idle, and the mixer ran fewer than six
+runs at once for most of its time. The run before this change took 2,224 s, with the
+twotone_layout and trim_layout benches repeating twotone and trim, the model and P1dB runs on
+every trim sample and the headroom troughs at every corner.
 
 The feedthrough transient cannot take a coarser time step: 5 ps instead of 2 ps moved its
 result by up to 25 % on tt sample 5.

@@ -122,8 +122,8 @@ Both install numpy, scipy, pytest, klayout and matplotlib with pip first (`make 
 Every bench runs the part at its trim code, the code that the procedure returns at tt on the
 extracted core. It is held once, in `spice/part.spice`, and a row that needs another code names
 it with `at`. `make signoff` runs the drawn leaves first and then the mixer beside the crossings,
-with no more ngspice runs at once than the machine's 8 cores (`signoff run -j`, and
-`OSSICLE_RUNS` for each bench process's own pool).
+with no more ngspice runs at once than the machine's cores: every run of their benches holds
+one of the slot files in build/slots (`OSSICLE_SLOTS`) while it runs.
 
 Design runs that are not part of CI:
 
