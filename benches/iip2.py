@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,20 +26,24 @@ def main():
     if "_mismatch" not in header_text:
         raise sim.SimulationError("the header carries no mismatch models; this bench compares mismatch samples")
 
-    # TRANSISTORS
-    measured = sim.twotone_figures(header_text, netlist, CODE, PIN, work / "twotone")
-
-    # MODEL PARAMETERS OF THE SAME SAMPLE
-    # Every run is sequential, so that two samples side by side use two cores.
-    levels = characterize.rest_levels(header_text, netlist, work / "rest")
-    gm = characterize.transconductors(header_text, netlist, levels, work, codes=(CODE,))[CODE]
-    response = gm.response(model.emf_per_tone(PIN))
-    offsets = characterize.pair_offsets(header_text, netlist, work / "offsets")
-    pairs, slope = characterize.commutation(header_text, netlist, work / "commutation")
-    feed_p, feed_n, load = characterize.feedthrough(header_text, netlist, 0, work / "feed")
+    # TRANSISTORS, AND THE MODEL PARAMETERS OF THE SAME SAMPLE
+    # The independent runs go side by side; under make signoff the slots still hold every bench
+    # to one ngspice run a core.
+    with ThreadPoolExecutor(4) as pool:
+        measured_job = pool.submit(sim.twotone_figures, header_text, netlist, CODE, PIN, work / "twotone")
+        offsets_job = pool.submit(characterize.pair_offsets, header_text, netlist, work / "offsets")
+        commutation_job = pool.submit(characterize.commutation, header_text, netlist, work / "commutation")
+        feed_job = pool.submit(characterize.feedthrough, header_text, netlist, 0, work / "feed")
+        levels = characterize.rest_levels(header_text, netlist, work / "rest")
+        gm = characterize.transconductors(header_text, netlist, levels, work, codes=(CODE,))[CODE]
+        response = gm.response(model.emf_per_tone(PIN))
+        gain = conversion(header_text, netlist, gm, work / "gain")
+        measured = measured_job.result()
+        offsets = offsets_job.result()
+        pairs, slope = commutation_job.result()
+        feed_p, feed_n, load = feed_job.result()
     quad = model.QuadIM2(pairs={"p": pairs["gm_p"], "n": pairs["gm_n"]}, load=load)
-    backend = model.BackEnd(ratio_low=0, ratio_high=0, fundamental=response.fundamental,
-                            conversion=conversion(header_text, netlist, gm, work / "gain"))
+    backend = model.BackEnd(ratio_low=0, ratio_high=0, fundamental=response.fundamental, conversion=gain)
 
     # FIGURES
     predicted = model.iip2_dbm(PIN, response, backend, feed_p, feed_n, quad=quad)

@@ -59,8 +59,8 @@ CPU time is user plus system time of ``signoff sim CONFIG BENCH --corner tt`` (w
      - 298 s
      - the same with the feedthrough and commutation transients (696 s with 2 samples)
    * - iip2, each mismatch sample
-     - 296 s
-     - a one-tone conversion run, a two-tone run and the model's runs, one at a time (591 s for 2 samples)
+     - 307 s
+     - a two-tone run and the model's runs side by side, then a one-tone conversion run (613 s for 2 samples, 95 s of wall time)
    * - gm_alone
      - 90 s
      - the model's transconductor at every code and two drains-held transients of mixer_gm
