@@ -323,7 +323,7 @@ says otherwise.
      - The remaining work would push CI towards its hard limit.
      - serious
      - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, the headroom troughs run only at ss_cold and ff_hot_low, the rest margins at ss_cold come from the mixer's own headroom run, and ``make signoff`` holds every ngspice run of the mixer and the crossings to one slot a core.
-     - The CI wall time that .ci/run prints, 1,716 s on a clean clone against the 30-minute aim, and the note "Simulation time" with the CPU of every bench at tt. ci_time has left the pending list.
+     - The CI wall time that .ci/run prints, 1,689 s on a clean clone against the 30-minute aim (1,716 and 1,838 s in runs of the two commits before, which hold the same benches but for iip2), and the note "Simulation time" with the CPU of every bench at tt. ci_time has left the pending list.
    * - L5
      - The model's IIP3 agreement is close to a tautology, because the back end is calibrated from a code-0 run at the same corner.
      - minor

@@ -101,16 +101,21 @@ capacitance, so we have not done it.
 CI wall time
 ------------
 
-``.ci/run`` on a clean clone of commit 39ac9f4, which holds the design and benches of these
-figures, with an empty HOME, took 1,716 s of wall time and 11,849 s of CPU on 25 December 2026, under the 30 minutes that CI aims at. The drawn leaves took
-about a minute and a half, the crossings 610 s of checks beside the mixer, and the mixer 1,559 s
-for its rows and 84 s for its two planted faults. The last minutes held only the iip2 bench's
-four samples, whose runs follow one another within each sample.
+``.ci/run`` on a clean clone of commit 7472448, which holds the design and benches of these
+figures, with an empty HOME, took 1,689 s of wall time and 12,295 s of CPU on 25 December 2026,
+under the 30 minutes that CI aims at. The drawn leaves took about a minute and a half, the
+crossings 844 s of checks beside the mixer, and the mixer 1,529 s for its rows and 84 s for its
+two planted faults.
+
+Runs of the two commits before it (39ac9f4 and 636def6, which differ only in documents), in which
+the iip2 bench still ran each sample's runs one after another, took 1,716 s (11,849 s of CPU) and 1,838 s (12,626 s of CPU), with every figure the
+same, so the wall time of one tree spreads by about 7 % from run to run and the 30-minute aim is
+met with little room. In those runs the last minutes held only the iip2 bench's four samples;
+it now runs each sample's independent runs side by side.
 
 An earlier commit of this change, which ran the mixer on two bench processes of three runs each
 beside the crossings on two single runs, took 3,642 s and 14,810 s of CPU with every figure the
-same: the
-crossings finished after 19 minutes and left their cores idle, and the mixer ran fewer than six
+same: the crossings finished after 19 minutes and left their cores idle, and the mixer ran fewer than six
 runs at once for most of its time. The run before this change took 2,224 s, with the
 twotone_layout and trim_layout benches repeating twotone and trim, the model and P1dB runs on
 every trim sample and the headroom troughs at every corner.
