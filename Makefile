@@ -1,11 +1,12 @@
-CELLS := mixer_bias mixer_trim_dac mixer_gm mixer_quad mixer_load mixer_lo_buffer mixer_if_buffer
+CELLS := mixer_bias mixer_trim_dac mixer_rf_term mixer_gm mixer_quad mixer_load mixer_lo_buffer mixer_if_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/mixer_*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MACRO := build/gds/mixer.gds build/lef/mixer.lef
 
-.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings iip2-mismatch codesweep-corners clean
+.PHONY: all deps netlists layout rules wiring plot plots test sim pinsweep signoff check crossings dynamic iip2-mismatch codesweep-corners clean
 
 all: netlists layout
 
@@ -15,20 +16,33 @@ deps:
 
 netlists: $(NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
 
-# Own measurement of LU.b and the wide-line spacing rules on every drawn cell
+# Own measurement of LU.b and the wide-line spacing rules on every drawn cell and the macro
 rules: deps layout
-	python3 layout/rules.py --strict $(LAYOUTS)
+	python3 layout/rules.py --strict $(LAYOUTS) build/gds/mixer.gds
 
-# Extracted capacitance on the Gm drains, which the quad joins by abutment
+# Extracted wiring: the Gm drains of the two leaves that the quad joins, then the macro's own
+# wiring on its signal nets over what the leaves carry, against the budgets
 wiring: netlists layout
 	signoff extract signoff/mixer_gm.toml mixer_gm
 	signoff extract signoff/mixer_quad.toml mixer_quad
+	signoff extract signoff/mixer_load.toml mixer_load
+	signoff extract signoff/mixer_lo_buffer.toml mixer_lo_buffer
+	signoff extract signoff/mixer_if_buffer.toml mixer_if_buffer
+	signoff extract signoff/mixer_macro.toml mixer
 	python3 layout/netcap.py GM_P,GM_N build/extracted/mixer_gm.spice build/extracted/mixer_quad.spice
+	python3 layout/wiring.py build/extracted
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/draw.sh
 	sh layout/draw.sh $*
+
+# The macro reads its leaves' GDS back unchanged
+build/gds/mixer.gds: layout/mixer.tcl layout/common.tcl layout/draw.sh $(LAYOUTS)
+	sh layout/draw.sh mixer
+
+build/lef/mixer.lef: build/gds/mixer.gds layout/lef.sh
+	sh layout/lef.sh mixer
 
 build/xschem/%.spice: xschem/%.sch
 	sh xschem/netlist.sh $* build/xschem
@@ -74,18 +88,25 @@ signoff: deps netlists layout
 check: test rules wiring signoff
 
 # Leaf benches and the whole mixer at the corners and where the ranges cross, once before the
-# corners count as closed; the output is recorded in the design notes
+# corners count as closed; the output is recorded in the design notes. bias_leaf reads devices by
+# their schematic names, so it runs on the schematic.
 crossings: deps netlists layout
-	@for bench in bias bias_leaf dac lo_swing if_buffer headroom twotone; do \
+	@for bench in bias dac lo_swing if_buffer headroom twotone; do \
 	  signoff sim signoff/crossings.toml $$bench --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold || exit 1; done
+	signoff sim signoff/crossings.toml bias_leaf --schematic --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold
 
-# Picture of the drawn core for the design notes, committed with this generator
+# Picture of the macro for the design notes, committed with this generator
 plot: deps layout
-	python3 layout/plot.py build/gds doc/core_layout.png
+	python3 layout/plot.py build/gds/mixer.gds doc/macro_layout.png
 
 # Datasheet plots from the logs of the last runs in build
 plots: deps
 	python3 doc/plots.py build doc
+
+# Stack margins at the troughs of a -20 dBm two-tone and a -10 dBm tone with the LO running, at
+# ss_cold and ff_hot_low, for the datasheet and the pending item dynamic; they feed no row
+dynamic: deps netlists layout
+	OSSICLE_TROUGHS=1 signoff sim signoff/crossings.toml headroom --corner ss_cold,ff_hot_low -j 2 --out build/signoff/dynamic
 
 # Two-tone IIP2 of the extracted core and the model's IIP2 on each of 10 fixed-seed mismatch
 # samples at tt, two samples at a time

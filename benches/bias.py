@@ -9,6 +9,10 @@ from ossicle import sim  # noqa: E402
 # copies one of the cell's own diodes counts, so a new mirror there is found without an entry.
 INSTANCES = {"mixer_bias": "xbias", "mixer_lo_buffer": "xlo", "mixer_if_buffer": "xif", "mixer_trim_dac": "xdac"}
 SOURCE_GATES = {"mixer_lo_buffer": {"tg"}, "mixer_if_buffer": {"sg"}, "mixer_trim_dac": {"vb_dac"}}
+# Branch currents printed beside the row, each the sum over the fingers that carry it, found by
+# gate and drain net, because an extracted cell names its fingers x0, x1, ...
+BRANCHES = {"bleed_reference_ua": ("mixer_bias", "vb_b", "vb_bleed", 1e6),
+            "lo_tail_ma": ("mixer_lo_buffer", "tg", "tail", 1e3)}
 FULL_SCALE = 15
 IDLE_AMPS = 10e-9  # a DAC unit switched off carries less
 
@@ -28,17 +32,31 @@ def sources(netlist):
     return found
 
 
-def margins(header_text, netlist, found, code, folder):
-    """Vds - Vdsat of each conducting source at rest, LO at its mean, and the bias currents."""
+def branches(netlist):
+    """The finger paths of each printed branch current."""
+    found = {}
+    for name, (cell, gate_net, drain_net, _) in BRANCHES.items():
+        instance = INSTANCES[cell]
+        found[name] = [f"@n.xdut.{instance}.{device}.n{model}" for device, model, (drain, gate, source, _)
+                       in sim.mos_devices(netlist, cell) if gate == gate_net and drain_net in (drain, source)]
+        if not found[name]:
+            raise sim.SimulationError(f"no finger of {cell} with gate {gate_net} on {drain_net}")
+    return found
+
+
+def margins(header_text, netlist, found, code, folder, currents=None):
+    """Vds - Vdsat of each conducting source at rest, LO at its mean, and the branch currents."""
+    currents = currents or {}
     deck = sim.twotone_deck(header_text, netlist, code, -200.0, tones=1, stop="9n", power=False)
     lines = ["op", *(f"print {path}[vsat] {path}[ids]" for _, path in found),
-             "print @n.xdut.xbias.xmn3.nsg13_lv_nmos[ids] @n.xdut.xlo.xmt.nsg13_lv_nmos[ids]"]
+             *(f"print {path}[ids]" for paths in currents.values() for path in paths)]
     log = sim.run(sim.with_control(deck, lines), folder, "op")
     result = {label: sim.measured(log, f"{path}[vsat]") for label, path in found
               if abs(sim.measured(log, f"{path}[ids]")) > IDLE_AMPS}
-    currents = {"bleed_reference_ua": sim.measured(log, "@n.xdut.xbias.xmn3.nsg13_lv_nmos[ids]") * 1e6,
-                "lo_tail_ma": sim.measured(log, "@n.xdut.xlo.xmt.nsg13_lv_nmos[ids]") * 1e3}
-    return result, currents
+    # A finger drawn with its drain and source swapped reads a negative current.
+    sums = {name: sum(abs(sim.measured(log, f"{path}[ids]")) for path in paths) * BRANCHES[name][3]
+            for name, paths in currents.items()}
+    return result, sums
 
 
 def main():
@@ -48,7 +66,8 @@ def main():
     found = sources(netlist)
 
     # PART'S CODE, AND EVERY DAC UNIT ON
-    at_code, currents = margins(header_text, netlist, found, sim.PART_CODE, paths["SIGNOFF_DIR"] / "part")
+    at_code, currents = margins(header_text, netlist, found, sim.PART_CODE, paths["SIGNOFF_DIR"] / "part",
+                                branches(netlist))
     dac = [item for item in found if item[0].startswith("xdac.")]
     at_full, _ = margins(header_text, netlist, dac, FULL_SCALE, paths["SIGNOFF_DIR"] / "full")
     result = {**at_code, **{f"{label}_code{FULL_SCALE}": value for label, value in at_full.items()}}

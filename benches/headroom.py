@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -19,7 +20,9 @@ IDLE = 10e-9  # LO alone: 11 LO periods after settling
 TWOTONE = 20e-9  # one whole envelope period of the two tones
 ONE_TONE = 4e-9
 OFF_MASK = 10.0  # V added to a switch's margin while it carries half its pair's current or less
-TROUGH_CORNERS = ("ss_cold", "ff_hot_low")  # where the datasheet and the pending list read the troughs
+# The troughs under signal feed no row, so CI leaves them out for time; make dynamic sets
+# OSSICLE_TROUGHS=1 and runs them where the datasheet and the pending list read them.
+TROUGH_CORNERS = ("ss_cold", "ff_hot_low")
 
 
 def devices(netlist, cells=CELLS):
@@ -153,7 +156,7 @@ def main():
     print(f"commutation_pct = {100 * window:.2f}")
 
     # TROUGHS UNDER SIGNAL
-    if corner not in TROUGH_CORNERS:
+    if corner not in TROUGH_CORNERS or os.environ.get("OSSICLE_TROUGHS") != "1":
         return
     for name, pin, tones, window in (("twotone", SMALL_PIN, 2, TWOTONE), ("large", LARGE_PIN, 1, ONE_TONE)):
         (gm_label, gm_low), (_, quad_low), swing, _, _ = dynamic_margin(

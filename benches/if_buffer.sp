@@ -21,6 +21,13 @@ xload VDD 0 IFL_P IFL_N mixer_load
 vifsupply VDD VDD_IF 0
 xif VDD_IF 0 IFL_P IFL_N IF_P IF_N VB_N mixer_if_buffer
 
+* SINK MARGIN
+* A copy of one 5 um finger of the IF_P sink, its drain held at IF_P and its gate on VB_N, where
+* the filtered sink gate sits, reads the sink's Vds - Vdsat: a drawn cell names its fingers
+* x0, x1, ...
+esinkcopy SINKD 0 IF_P 0 1
+xsinkcopy SINKD VB_N 0 0 sg13_lv_nmos w=5u l=1u
+
 * NEXT STAGE
 rnextp IF_P VGNEXT 1k
 rnextn IF_N VGNEXT 1k
@@ -30,12 +37,12 @@ cnextn IF_N 0 0.5p
 .tran 5p 12n 0 5p
 
 .control
-save v(if_p) v(if_n) v(ifl_p) v(ifl_n) vifsupply#branch @n.xif.xmsp.nsg13_lv_nmos[vsat]
+save v(if_p) v(if_n) v(ifl_p) v(ifl_n) vifsupply#branch @n.xsinkcopy.nsg13_lv_nmos[vsat]
 run
 
 * FIGURES, 4 TO 12 NS
 let ifsupply = vifsupply#branch*1e3
-let sinkmargin = @n.xif.xmsp.nsg13_lv_nmos[vsat]*1e3
+let sinkmargin = @n.xsinkcopy.nsg13_lv_nmos[vsat]*1e3
 let ifdiff = v(if_p) - v(if_n)
 let ifldiff = v(ifl_p) - v(ifl_n)
 meas tran if_dc_v avg v(if_p) from=4n to=12n

@@ -25,6 +25,7 @@ vtrim1 TRIM1 0 {vdd*bit1}
 vtrim2 TRIM2 0 {vdd*bit2}
 vtrim3 TRIM3 0 {vdd*bit3}
 xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
+xterm RF_P RF_N 0 mixer_rf_term
 xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
 rrfp RF_P 0 50
 rrfn RF_N 0 50

@@ -19,6 +19,8 @@ ibleed VB_BLEED 0 50u
 xbreplica VB_BLEED VB_BLEED VDD VDD sg13_lv_pmos w=5u l=0.5u
 iaux VDD IAUX 25u
 
+* The termination in front, as in the mixer, so the gates see half of the EMF
+xterm RF_P RF_N 0 mixer_rf_term
 xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
 
 .control
@@ -34,6 +36,7 @@ alter @iaux[dc] = 25u
 alter @ibleed[dc] = 50u
 ac lin 1 2.5g 2.5g
 let gm_ms = abs(i(vgmp) - i(vgmn))/abs(v(rf_p) - v(rf_n))*1e3
-print gm_ms
+let gate_to_emf_db = 20*log10(abs(v(xgm.gp) - v(xgm.gn)))
+print gm_ms gate_to_emf_db
 .endc
 .end

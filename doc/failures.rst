@@ -419,3 +419,64 @@ before, when XMN3 sat in triode at 1.08 V. The rise at 1.32 V comes from the Vds
 and MN3 against their diodes. A copy with 2 um sinks read 131 to 177 uA, no narrower in ratio,
 so the 1 um sinks were kept. The quad's rest current per side, the main current less the
 bleed, follows the same spread, and the main_current item in the pending list holds it.
+
+Wider fingers change a mirror's ratio
+-------------------------------------
+
+Three leaves were first drawn with fewer, wider fingers to cut the device count of the whole
+mixer. In the kit's model the current per um of an lv MOS rises with finger width at these biases,
+so a mirror copies its diode only with the diode's finger width. The IF sinks as two 35 um
+fingers carried 1.03 mA at tt instead of 0.70 mA. The LO tail as ten 55 um fingers carried 4.5 mA
+instead of 2.8 mA and came within 10 to 31 mV of triode (5.15 against 8.64 uA/um at the same
+gate voltage). In mixer_bias, MP5 redrawn as three 6.4 um fingers raised the DAC reference by
+18 %, and MNQ2 as two 10 um fingers lowered DR by 15 mV. The sinks keep 14 fingers and the tail
+55, each as wide as its diode, and MP5 and MNQ2 keep their single fingers. The PMOS mirrors of
+VBP went from 5 to 10 um fingers together with their diode MP0, which keeps every ratio (190 to
+116 fingers in mixer_bias), and moved VB_DAC by 0.85 mV and the DAC reference by 1 %. Fewer tail
+fingers would need the tail's diode in mixer_bias redrawn at the tail's finger width and a larger
+reference current.
+
+Dummies kept by LVS
+-------------------
+
+The first drawing of mixer_bias left each dummy's gate on the mirror's gate bar, with its drain
+and source on the rail. Netgen drops a dummy only when its gate, drain and source are one net,
+so LVS counted extra devices. Each finger now has its own gate contact, the gate bar runs over
+the active fingers only, and each dummy's gate is tied to its outer rail stub.
+
+Coupling between the LO lines in antiphase
+------------------------------------------
+
+The first cut of mixer_lo_buffer ran the two LOB tracks 0.6 um apart and the two gate lines
+0.3 um apart, which gave 5.0 fF between LOB_P and LOB_N and 6.9 fF between LGP and LGN. A
+capacitor between antiphase nodes counts twice. At 1.5 um and 0.6 um they read 2.7 and 3.5 fF,
+and LOB carries 22.2 fF per side in the cell instead of 24.2 fF.
+
+Magic's orientation names turn the other way
+--------------------------------------------
+
+A transistor of mixer_bias placed with ``getcell ... 270`` came out with its gate contacts on
+the wrong side and broke the VBP and VDD wiring in LVS. Magic's orientation names turn
+clockwise, so its 270 is GDS r90. The two devices drawn on their sides use 90 and 270 to match.
+
+The macro shorted resistor heads under the IF buffer's rails
+------------------------------------------------------------
+
+The first top level brought the load's VDD and its guard ring up to the IF buffer's supply rails
+on Metal2. The IF buffer has resistor heads on Metal2 under those rails, so two stripes of the
+sink gate filter went to VDD and VSS, and LVS of the macro read two resistors more than the
+schematic (each leaf passed LVS on its own). The load's supply now comes up on Metal3 from its
+own VDD stack and on Metal4 from its guard ring.
+
+TopVia2 not written
+-------------------
+
+The first top level joined its supply straps to the TopMetal2 trunks with 0.9 um TopVia2 areas,
+and LVS found every trunk open. Magic writes a TopVia2 only into an area of at least 1.9 um, a
+0.9 um cut with its 0.5 um border, so the areas are now that size.
+
+Net names of the flattened macro in lower case
+----------------------------------------------
+
+Magic names a net that is labelled only in the macro's top cell in lower case, so the wiring
+script found no capacitance on GM_P, LOB_P or IFL_P. Net names are now compared without case.

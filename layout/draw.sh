@@ -42,6 +42,7 @@ if {[catch {
   select top cell
   edit
   source {$here/common.tcl}
+  set gds_folder {$root/build/gds}
   source {$script}
   foreach name [cellname list allcells] {
     if {\$name ne "$cell" && \$name ne "(UNNAMED)" && ![string match "${cell}_*" \$name]} {

@@ -369,18 +369,13 @@ rect metal5 -5.0 [expr {$filter_top - 0.1}] 5.0 [expr {$vdd_bottom - 1.5}]
 # VB_BLEED to the bottom edge
 rect metal2 [expr {$bias_x - 0.15}] $bottom_y [expr {$bias_x + 0.15}] $bias_y
 
-# TERMINATION
-# RT lies between the two RF feeds, which come down from the top plates on TopMetal1.
+# RF FEEDS
+# RF_P and RF_N come down from the top plates on TopMetal1 to the bottom edge, where
+# mixer_rf_term abuts.
 set rt_y -70.5
-device XRT rppd 0 $rt_y 90 w 4 l 1.4 b 0 guard 0 bar 0 doports 0
 foreach sign {-1 1} {
-    rect metal2 [expr {$sign * 0.8}] [expr {$rt_y - 1.8}] [expr {$sign * 4.1}] [expr {$rt_y + 1.8}]
-    via {via2 via3 via4} [expr {$sign * 3.6 - 0.2}] [expr {$rt_y - 0.2}] [expr {$sign * 3.6 + 0.2}] [expr {$rt_y + 0.2}] 0.05 0
-    rect metal5 [expr {$sign * 3.0}] [expr {$rt_y - 1.5}] [expr {$sign * 8.0}] [expr {$rt_y + 1.5}]
-    set x [expr {$sign * 6.89}]
-    via via5 [expr {$x - 0.31}] [expr {$rt_y - 0.31}] [expr {$x + 0.31}] [expr {$rt_y + 0.31}] 0.05 0
     set plate_x [expr {$sign * ($cap_edge + $small / 2.0 + 0.6)}]
-    rect metal6 [expr {$sign * 6.18}] [expr {$rt_y - 2.0}] [expr {$plate_x + $sign * 5.0}] [expr {$rt_y + 1.6}]
+    rect metal6 [expr {$sign * 9.0}] [expr {$rt_y - 2.0}] [expr {$plate_x + $sign * 5.0}] [expr {$rt_y + 1.6}]
     rect metal6 [expr {$plate_x - 5.0}] [expr {$rt_y - 2.0}] [expr {$plate_x + 5.0}] -66.0
     rect metal6 [expr {$plate_x - 5.0}] -42.0 [expr {$plate_x + 5.0}] -36.5
 }

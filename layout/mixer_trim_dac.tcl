@@ -117,7 +117,11 @@ for {set bit 0} {$bit < 4} {incr bit} {
     }
     set trim_y [expr {$logic_p_y - 1.45}]
     rect metal1 $xi [expr {$trim_y - 0.1}] $xn [expr {$trim_y + 0.1}]
-    pin TRIM$bit metal1 $xi [expr {$trim_y - 0.1}] $xn [expr {$trim_y + 0.1}]
+    set exit_x [expr {($xi + $xn) / 2.0}]
+    set exit_y [expr {$trim_y - 0.06}]
+    via {via1 via2} [expr {$exit_x - 0.2}] [expr {$exit_y - 0.1}] [expr {$exit_x + 0.2}] [expr {$exit_y + 0.1}] 0.05 0
+    rect metal3 [expr {$exit_x - 0.15}] [expr {$vss - 0.6}] [expr {$exit_x + 0.15}] $exit_y
+    pin TRIM$bit metal3 [expr {$exit_x - 0.15}] [expr {$vss - 0.6}] [expr {$exit_x + 0.15}] [expr {$vss - 0.3}]
 
     # inverter and pull-down sources
     rect metal1 [expr {$xi + 0.125}] [expr {$logic_p_y + 0.4}] [expr {$xi + 0.385}] $vdd_logic
@@ -197,4 +201,9 @@ rect metal2 [expr {$vdd_x + 0.05}] [expr {$vdd_logic - 0.2}] [expr {$vdd_x + 0.3
 pin VDD metal2 [expr {$vdd_x + 0.05}] [expr {[unit_y 3] - 0.5}] [expr {$vdd_x + 0.35}] [expr {[unit_y 3] + 0.5}]
 pin VB_DAC metal2 [expr {$vb_x - 0.15}] [expr {[unit_y 3] - 0.5}] [expr {$vb_x + 0.15}] [expr {[unit_y 3] + 0.5}]
 pin VSS metal1 [expr {$left + 0.4}] [expr {$vss - 0.15}] [expr {$left + 1.4}] [expr {$vss + 0.15}]
-pin IAUX metal2 [expr {[logic_x 0] - 0.64}] [expr {$iaux_y - 0.12}] [expr {[logic_x 0] + 0.2}] [expr {$iaux_y + 0.12}]
+# IAUX out to the left edge on Metal3, over the two rails, and up to Metal5 for the Gm
+set exit_left [expr {$vdd_x - 0.6}]
+rect metal2 -1.9 [expr {$iaux_y - 0.12}] [logic_x 0] [expr {$iaux_y + 0.12}]
+via via2 -1.85 [expr {$iaux_y - 0.12}] -1.35 [expr {$iaux_y + 0.12}] 0.05 0
+rect metal3 $exit_left [expr {$iaux_y - 0.17}] -1.3 [expr {$iaux_y + 0.17}]
+pin IAUX metal3 $exit_left [expr {$iaux_y - 0.17}] [expr {$exit_left + 0.5}] [expr {$iaux_y + 0.17}]

@@ -17,6 +17,8 @@ def net_capacitance(path, nets):
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ValueError(f"{path}: no .subckt")
+    # Magic writes a net named only in the top cell in lower case, so names are compared so.
+    named = {net.lower(): net for net in nets}
     totals = dict.fromkeys(nets, 0.0)
     seen = set()
     for line in lines:
@@ -26,9 +28,9 @@ def net_capacitance(path, nets):
         if len(words) < 4:
             raise ValueError(f"{path}: short capacitor line: {line.strip()}")
         value = farads(words[3])
-        for net in set(words[1:3]) & set(nets):
-            totals[net] += value
-            seen.add(net)
+        for net in {word.lower() for word in words[1:3]} & set(named):
+            totals[named[net]] += value
+            seen.add(named[net])
     missing = set(nets) - seen
     if missing:
         raise ValueError(f"{path}: no capacitance on {', '.join(sorted(missing))}")

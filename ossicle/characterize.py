@@ -22,6 +22,7 @@ vtrim2 TRIM2 0 0
 vtrim3 TRIM3 0 0
 xbias VDD 0 IREF VB_MAIN VB_QUAD VB_BLEED VB_N VB_DAC VB_T IB_LO mixer_bias
 xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 VB_DAC IAUX mixer_trim_dac
+xterm RF_P RF_N 0 mixer_rf_term
 xgm VDD 0 RF_P RF_N GM_P GM_N VB_MAIN IAUX VB_BLEED mixer_gm
 vholdp GM_P 0 {level_p:.5f}
 vholdn GM_N 0 {level_n:.5f}

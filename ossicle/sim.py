@@ -178,7 +178,7 @@ LO_SOURCE = "vlop"
 SETTLE_WINDOW = (1, 4)  # LO periods over which each gate's mean offset is taken
 SETTLE_STOP = 4.05  # LO periods to the end of each short run
 SETTLE_TOLERANCE = 1e-3  # V of mean offset left on any gate
-SETTLE_RUNS = 4
+SETTLE_RUNS = 6  # short runs before the start is given up; one mismatch sample of the fully drawn mixer needed five
 SLOPE_RANGE = (0.2, 5.0)
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -234,7 +234,7 @@ def ic_line(starts):
     return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in starts.items())
 
 
-def settled(header_text, netlist, code, folder, top=TOP):
+def settled(header_text, netlist, code, folder, top=TOP, gates=SETTLED_GATES):
     """An .ic line that starts every AC-coupled and filtered gate at its mean with the LO running.
 
     When the LO starts, the mean of each such gate moves (by up to 90 mV on the quad gates at
@@ -242,7 +242,7 @@ def settled(header_text, netlist, code, folder, top=TOP):
     runs, with RF at rest, find the start that leaves no mean offset; the result depends only on the
     condition and the code, so it is reused for every run of this process with the same ones.
     """
-    key = (header_text, str(netlist), int(code), str(top))
+    key = (header_text, str(netlist), int(code), str(top), gates)
     with _settled_lock:
         if key in _settled:
             return _settled[key]
@@ -255,22 +255,22 @@ def settled(header_text, netlist, code, folder, top=TOP):
     # OPERATING POINT
     # The bias nets are held at their own levels too, because a weakly driven one (IAUX at code 0)
     # would otherwise follow its gates when they are set, and the offset could never be taken out.
-    references = sorted({reference for _, reference in SETTLED_GATES} - {"vdd"})
-    log = run(with_control(base, ["op", *(f"print v({node})" for node in [*(node for node, _ in SETTLED_GATES), *references])]),
+    references = sorted({reference for _, reference in gates} - {"vdd"})
+    log = run(with_control(base, ["op", *(f"print v({node})" for node in [*(node for node, _ in gates), *references])]),
               folder, "op")
-    starts = {node: measured(log, f"v({node})") for node, _ in SETTLED_GATES}
+    starts = {node: measured(log, f"v({node})") for node, _ in gates}
     held = {node: measured(log, f"v({node})") for node in references}
 
     # SHORT RUNS UNTIL EVERY MEAN SITS ON ITS BIAS
     history = {}
     for attempt in range(SETTLE_RUNS):
         lines = ["run"]
-        for index, (node, reference) in enumerate(SETTLED_GATES):
+        for index, (node, reference) in enumerate(gates):
             lines += [f"let offset{index} = v({node}) - v({reference})",
                       f"meas tran mean{index} avg offset{index} from={mean_from:.7g} to={mean_to:.7g}"]
         deck = with_control(base.replace("\n.tran ", "\n" + ic_line({**starts, **held}) + "\n.tran ", 1), lines)
         log = run(deck, folder, f"settle{attempt}")
-        offsets = {node: measured(log, f"mean{index}") for index, (node, _) in enumerate(SETTLED_GATES)}
+        offsets = {node: measured(log, f"mean{index}") for index, (node, _) in enumerate(gates)}
         if all(abs(offset) < SETTLE_TOLERANCE for offset in offsets.values()):
             line = ic_line({**starts, **held})
             with _settled_lock:
@@ -285,7 +285,8 @@ def settled(header_text, netlist, code, folder, top=TOP):
 
 def running_deck(header_text, netlist, code, pin, folder, **options):
     """The two-tone deck started from the settled state of its condition and code."""
-    start = settled(header_text, netlist, code, Path(folder) / "settle", top=options.get("top", TOP))
+    gates = options.pop("gates", SETTLED_GATES)
+    start = settled(header_text, netlist, code, Path(folder) / "settle", top=options.get("top", TOP), gates=gates)
     return twotone_deck(header_text, netlist, code, pin, start=start, **options)
 
 

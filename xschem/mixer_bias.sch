@@ -33,8 +33,8 @@ L 0.25 um as in mixer_gm: VSG near 0.83 V
 leaves MN3 0.25 V of drain at 1.08 V, 85 C.
 MN3: five 10 um units of VB_B's density,
 2.5 uA/sq, Vdsat under 0.19 V} 200 720 0 0 0.25 0.25 {}
-T {PTAT cell for the DAC unit:
-12 uA into the diode MNA} 570 720 0 0 0.25 0.25 {}
+T {PTAT cell for the DAC unit: about 10.6 uA
+into the diode MNA at tt, one 19.2 um finger} 570 720 0 0 0.25 0.25 {}
 T {weak-inversion diode
 of the PTAT pair} 880 720 0 0 0.25 0.25 {}
 T {eight times MNA, so the
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 690 80 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 110 0 0 {name=MP0
 l=1u
 w=80u
-ng=16
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 990 110 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 100 0 0 {name=MP1
 l=1u
 w=80u
-ng=16
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1320 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MP2
 l=1u
 w=200u
-ng=40
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1060 540 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 540 0 0 {name=MP3
 l=1u
 w=40u
-ng=8
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -343,7 +343,7 @@ as MP1} 200 1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 1300 0 0 {name=MP9
 l=1u
 w=80u
-ng=16
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -378,7 +378,7 @@ low-density NMOS reference} 860 1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MP10
 l=1u
 w=40u
-ng=8
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -431,7 +431,7 @@ saturates with 0.14 V of Vsd} 520 1570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1650 0 0 {name=MP8
 l=1u
 w=100u
-ng=20
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -449,7 +449,7 @@ one LO-pair VGS and 0.2 V above VSS} 860 1570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1650 0 0 {name=MP7
 l=1u
 w=120u
-ng=24
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

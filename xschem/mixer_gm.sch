@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {100 ohm across the pins
-halves the gate swing} 200 -20 0 0 0.25 0.25 {}
 T {2 pF with 493 kohm gives a
 1 us coupling time constant} 790 -20 0 0 0.25 0.25 {}
 T {gate bias resistor, 493 kohm} 1080 -20 0 0 0.25 0.25 {}
@@ -19,8 +17,6 @@ T {bleed, 12 times the 125 uA master: 1.5 mA, so
 the switches and load carry a quarter of the
 main current; L 0.25 um, so the master's VSG leaves
 its sink saturated at 1.08 V and 85 C} 1240 420 0 0 0.25 0.25 {}
-N 230 70 230 50 {lab=RF_P}
-N 230 130 230 150 {lab=RF_N}
 N 850 70 850 50 {lab=RF_P}
 N 850 130 850 150 {lab=GP}
 N 850 220 850 200 {lab=RF_N}
@@ -64,18 +60,6 @@ C {devices/opin.sym} 0 150 0 0 {name=p6 lab=GM_N}
 C {devices/ipin.sym} 0 180 0 0 {name=p7 lab=VB_MAIN}
 C {devices/ipin.sym} 0 210 0 0 {name=p8 lab=IAUX}
 C {devices/ipin.sym} 0 240 0 0 {name=p9 lab=VB_BLEED}
-C {sg13g2_pr/rppd.sym} 230 100 0 0 {name=RT
-w=4u
-l=1.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-value=108.4
-}
-C {devices/lab_pin.sym} 230 50 0 1 {name=l1 sig_type=std_logic lab=RF_P}
-C {devices/lab_pin.sym} 230 150 0 1 {name=l2 sig_type=std_logic lab=RF_N}
 C {sg13g2_pr/cap_cmim.sym} 850 100 0 0 {name=CMP
 model=cap_cmim
 w=36.5u

@@ -11,11 +11,10 @@ T {follower: wide, low Vov, L=0.13 um
 for gm, so less loss into 1 kohm;
 bulk on its source in an isolated
 p-well, so no body effect} 160 420 0 0 0.25 0.25 {}
-T {isolated p-well of each
-follower: nBuLay under an
-N-well ring at VDD} 160 700 0 0 0.25 0.25 {}
+T {isolated p-well of each follower, nBuLay
+under an N-well ring at VDD, is drawn only:
+signoff reads no isolbox} 160 700 0 0 0.25 0.25 {}
 T {0.7 mA sink, 14 times MN0 of mixer_bias} 680 420 0 0 0.25 0.25 {}
-T {estimated wire loads} 1250 420 0 0 0.25 0.25 {}
 N 560 70 560 50 {lab=IFL_P}
 N 560 130 560 150 {lab=FP}
 N 560 220 560 200 {lab=IFL_N}
@@ -36,10 +35,6 @@ N 780 520 850 520 {lab=VSS}
 N 1020 490 1020 470 {lab=IF_N}
 N 1020 550 1020 570 {lab=VSS}
 N 1020 520 1090 520 {lab=VSS}
-N 1260 490 1260 470 {lab=IF_P}
-N 1260 550 1260 570 {lab=VSS}
-N 1400 490 1400 470 {lab=IF_N}
-N 1400 550 1400 570 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=IFL_P}
@@ -137,20 +132,6 @@ C {devices/lab_pin.sym} 980 520 0 0 {name=l21 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l22 sig_type=std_logic lab=IF_N}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1090 520 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 520 0 0 {name=W1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 470 0 1 {name=l25 sig_type=std_logic lab=IF_P}
-C {devices/lab_pin.sym} 1260 570 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=W2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1400 470 0 1 {name=l27 sig_type=std_logic lab=IF_N}
-C {devices/lab_pin.sym} 1400 570 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RSF
 w=0.5u
 l=960u
@@ -178,21 +159,3 @@ N 1040 730 1040 710 {lab=SG}
 N 1040 790 1040 810 {lab=VSS}
 C {devices/lab_pin.sym} 1040 710 0 1 {name=l31 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 230 820 0 0 {name=IBP
-model=isolbox
-l=10u
-w=16u
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 230 760 0 1 {name=l40 sig_type=std_logic lab=IF_P}
-C {devices/lab_pin.sym} 230 820 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 880 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 460 820 0 0 {name=IBN
-model=isolbox
-l=10u
-w=16u
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 760 0 1 {name=l43 sig_type=std_logic lab=IF_N}
-C {devices/lab_pin.sym} 460 820 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 460 880 0 1 {name=l45 sig_type=std_logic lab=VSS}

@@ -15,8 +15,10 @@ T {LO pair, fully steered by 0.3 V per side;
 tail and the replica feed saturated at 1.08 V} 160 420 0 0 0.25 0.25 {}
 T {2.8 mA tail, 55 units of MN4 in
 mixer_bias at 2.5 uA/sq: Vdsat under
-0.19 V at 85 C} 700 420 0 0 0.25 0.25 {}
-T {estimated wire loads} 1020 420 0 0 0.25 0.25 {}
+0.19 V at 85 C. The fingers stay at MN4's
+10 um: the model gives wider fingers more
+current per um, and ten 55 um fingers
+draw 4.5 mA at tt} 700 420 0 0 0.25 0.25 {}
 N 510 50 510 30 {lab=LO_P}
 N 510 110 510 130 {lab=LGP}
 N 510 200 510 180 {lab=LO_N}
@@ -38,10 +40,6 @@ N 480 520 550 520 {lab=VSS}
 N 800 510 800 490 {lab=TAIL}
 N 800 570 800 590 {lab=VSS}
 N 800 540 870 540 {lab=VSS}
-N 1040 490 1040 470 {lab=LOB_P}
-N 1040 550 1040 570 {lab=VSS}
-N 1170 490 1170 470 {lab=LOB_N}
-N 1170 550 1170 570 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=LO_P}
@@ -152,20 +150,6 @@ C {devices/lab_pin.sym} 760 540 0 0 {name=l21 sig_type=std_logic lab=TG}
 C {devices/lab_pin.sym} 800 490 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 800 590 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 540 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=W1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 470 0 1 {name=l25 sig_type=std_logic lab=LOB_P}
-C {devices/lab_pin.sym} 1040 570 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1170 520 0 0 {name=W2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1170 470 0 1 {name=l27 sig_type=std_logic lab=LOB_N}
-C {devices/lab_pin.sym} 1170 570 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RTF
 w=0.5u
 l=960u

@@ -5,7 +5,8 @@ low-power receiver on IHP SG13G2. RF is 2.50 GHz, LO 2.25 GHz and IF 250 MHz, fr
 1.32 V over -40 to 85 C. The RF transconductor cancels its own third-order term: a main
 pseudo-differential pair in strong inversion sits in parallel with an auxiliary pair in weak
 inversion, whose current a 4-bit DAC sets. The trim code is chosen once per part at the tester
-and held. A PMOS bleed carries three quarters of the main current past the quad and the load, so
+and held. The macro is drawn whole, 158.6 um by 314.3 um, with its pins on the edges and a LEF
+abstract. A PMOS bleed carries three quarters of the main current past the quad and the load, so
 that every device of the stack stays saturated with the LO running, down to 1.08 V and -40 C,
 and the IF followers sit in isolated p-wells.
 
@@ -15,18 +16,17 @@ and the IF followers sit in isolated p-wells.
  LO_P/N ─► mixer_lo_buffer ═╗      │ IFL_P/N                  │
           (CML, AC-coupled) ╚═► mixer_quad ─────► mixer_if_buffer ─► IF_P/N ─► 1 k / 0.5 pF
                                    ▲ GM_P/N       (AC-coupled followers)
- RF_P/N ─► 100 ohm ─► mixer_gm (main pair + aux pair, PMOS bleed, AC-coupled gates)
-                        ▲ VB_MAIN  ▲ IAUX
+ RF_P/N ─► mixer_rf_term ─► mixer_gm (main pair + aux pair, PMOS bleed, AC-coupled gates)
+            (100 ohm)   ▲ VB_MAIN  ▲ IAUX
  IREF ─► mixer_bias ───────────► mixer_trim_dac ◄─ TRIM[3:0]
             └─ VB_QUAD, VB_BLEED, VB_N, VB_DAC, VB_T, IB_LO
 ```
 
 ## Results
 
-Rows of `signoff/mixer.toml` are measured on the extracted core: mixer_gm, mixer_quad,
-mixer_load and mixer_trim_dac from their drawn layout (capacitance extraction), with
-mixer_bias, mixer_lo_buffer and mixer_if_buffer from the schematic, and so are the rows of
-`signoff/crossings.toml`. Every transient starts from the settled state of the AC-coupled gates
+Rows of `signoff/mixer.toml` and `signoff/crossings.toml` are measured with all eight leaves
+from their drawn layout (capacitance extraction) inside the hand-written top level, and the row
+of `signoff/mixer_macro.toml` on the flattened, extracted macro. Every transient starts from the settled state of the AC-coupled gates
 with the LO running. Every figure below comes from the CI run of a clean clone (`.ci/run`, empty
 HOME) on 25 December 2026. Rows judged at every corner
 give the worst of tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C,
@@ -86,7 +86,8 @@ with its figure and reason.
 The datasheet in doc/ ("Datasheet") holds the same figures with the run behind each, and its
 plots. The design notes give the error and noise model ("Error and noise model"), the design
 review table ("Design review"), the corner and crossing figures with mismatch ("Corners,
-crossings and mismatch"), the drawn core ("Drawn core", with the picture core_layout.png),
+crossings and mismatch"), the layout of the leaves and the macro ("Layout", with the picture
+macro_layout.png),
 the back end's IM3 ("Cancellation and the back end's IM3"), the causes and fixes of design
 failures ("Design failures") and the CPU time of each bench ("Simulation time").
 
@@ -112,8 +113,8 @@ Simulate the mixer at the typical corner and print its figures:
 
     make sim
 
-Run the whole check (unit tests, the own layout rule check, the Gm drain wiring, then
-`signoff run` on every configuration in `signoff/` side by side):
+Run the whole check (unit tests, the own layout rule check on every leaf and the macro, the
+macro's wiring budgets, then `signoff run` on every configuration in `signoff/` side by side):
 
     make check
 
@@ -133,7 +134,8 @@ Design runs that are not part of CI:
 | `make iip2-mismatch` | the iip2 bench (two-tone IIP2 and the model's IIP2 of the same sample) over 10 fixed-seed mismatch samples at tt, extracted core |
 | `make pinsweep` | fundamental, IM3 and IIP3 against input power at tt and at ss_cold, at the part's code, extracted core |
 | `make codesweep-corners` | IIP3 at every code and the procedure's code at ss_cold and at ff_hot, extracted core, into build/signoff/codesweep.ss_cold and codesweep.ff_hot |
-| `make plot` | redraws doc/core_layout.png from the built GDS |
+| `make plot` | redraws doc/macro_layout.png from the built GDS of the macro |
+| `make dynamic` | stack margins at the troughs of a -20 dBm two-tone and a -10 dBm tone at ss_cold and ff_hot_low, extracted mixer, into build/signoff/dynamic |
 | `make plots` | redraws the datasheet's plots from the runs in build/ (a `make check` and `make pinsweep` first) |
 | `signoff sim signoff/mixer.toml diagnose --corner tt` | the transconductor alone, the mixer with its IF nodes held, and the mixer behind an ideal cascode at codes 0, 4, 8 and 12 |
 
@@ -145,7 +147,7 @@ must make its row fail there.
 | Fault | Configuration | Slip | Row that fails |
 |---|---|---|---|
 | aux_bias_from_main | mixer | the auxiliary gate resistors tied to VB_MAIN instead of IAUX, in the schematic and the layout of mixer_gm | gm_cancellation (model), 0.00 dB against 6 dB |
-| if_follower_same_side | mixer | the IF_N follower's coupling capacitor on IFL_P | function_tt |
+| if_follower_same_side | mixer | the IF buffer's IFL_N input wired to IFL_P in the top level | function_tt |
 | dac_unit_left_out | mixer_trim_dac | one DAC unit drawn as a dummy | LVS |
 
 ## Layout of the tree
@@ -153,10 +155,10 @@ must make its row fail there.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, and the netlisting script |
-| spice/ | mixer.spice, the hand-written top level |
+| spice/ | mixer.spice, the hand-written top level, and part.spice, the part's trim code |
 | benches/ | ngspice decks and the drivers of the command benches |
 | ossicle/ | tone measurement, trim procedure, error and noise model, the model's block simulations, simulation helpers |
-| layout/ | Magic scripts of the drawn cells, their build script, the own rule check, the wiring figure and the picture |
+| layout/ | Magic scripts of the leaves and of the macro, the build and LEF scripts, the own rule check, the wiring figures and the picture |
 | signoff/ | the configurations, the locked corners and rows, and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | datasheet and its plot script, design review table, design notes, cancellation records, plots |
