@@ -60,11 +60,12 @@ pinsweep: deps netlists layout
 	signoff sim signoff/mixer.toml pinsweep --corner tt,ss_cold
 
 # Every configuration, each in its own folder, then their reports in order. The drawn leaves run
-# first, two cores each. The mixer and the crossings then run side by side, and every ngspice run
-# of their benches takes one of the slot files in build/slots (one a core), so no more runs than
-# cores share the machine.
+# first, two cores each. The mixer, the crossings and the macro then run side by side, and every
+# ngspice run of their benches takes one of the slot files in build/slots (one a core), so no more
+# runs than cores share the machine.
 CORES := $(shell nproc)
-LEAF_CONFIGS := $(filter-out signoff/mixer.toml signoff/crossings.toml,$(CONFIGS))
+WHOLE_CONFIGS := signoff/mixer.toml signoff/crossings.toml signoff/mixer_macro.toml
+LEAF_CONFIGS := $(filter-out $(WHOLE_CONFIGS),$(CONFIGS))
 
 signoff: deps netlists layout
 	@mkdir -p build/logs build/slots && rm -f build/logs/*.status build/logs/*.log build/slots/slot*
@@ -73,7 +74,7 @@ signoff: deps netlists layout
 	  name=$$(basename $$config .toml); \
 	  ( signoff run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
-	@for config in signoff/mixer.toml signoff/crossings.toml; do \
+	@for config in $(WHOLE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( OSSICLE_SLOTS=$(CURDIR)/build/slots signoff run -j $(CORES) $$config > build/logs/$$name.log 2>&1; \
 	    echo $$? > build/logs/$$name.status ) & \

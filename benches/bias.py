@@ -23,9 +23,12 @@ def sources(netlist):
     for cell, instance in INSTANCES.items():
         devices = sim.mos_devices(netlist, cell)
         gates = SOURCE_GATES.get(cell) or {drain for _, _, (drain, gate, _, _) in devices if drain == gate}
+        # An extracted finger may list its drain and source either way round, so a diode is told
+        # by its gate on either, and a finger is named by its gate and output nets.
         for name, model, (drain, gate, source, _) in devices:
-            if gate in gates and drain != gate and drain != source:
-                found.append((f"{instance}.{name}", f"@n.xdut.{instance}.{name}.n{model}"))
+            if gate in gates and gate not in (drain, source) and drain != source:
+                output = source if drain in ("vdd", "vss") else drain
+                found.append((f"{instance}.{gate}.{output}.{name}", f"@n.xdut.{instance}.{name}.n{model}"))
     missing = [cell for cell, instance in INSTANCES.items() if not any(label.startswith(instance + ".") for label, _ in found)]
     if missing:
         raise sim.SimulationError(f"no current source found in {', '.join(missing)}")

@@ -125,8 +125,8 @@ def main():
     main_devices = [item for item in found if item[2][1] in MAIN_GATES]
     switches = [item for item in found if item[2][1] in SWITCH_GATES]
     main_p = [path for _, path, nets in main_devices if "gm_p" in (nets[0], nets[2])]
-    bleed = [path for label, path, nets in found
-             if label.startswith("xgm.") and nets[1] == BLEED_GATE and path.endswith("_pmos")]
+    bleed = [path for label, path, nets in found if label.startswith("xgm.") and nets[1] == BLEED_GATE
+             and path.endswith("_pmos") and "gm_p" in (nets[0], nets[2])]
     if not main_devices or not switches or not main_p or not bleed:
         raise sim.SimulationError("no main device, bleed device or switch found by its gate net")
 

@@ -9,10 +9,13 @@ except gain, which the mixer's own rows hold at the three sign-off corners. Like
 configuration, it simulates the drawn cells from their extracted layout, because their
 schematics carry no estimated wire loads.
 
-The figures below come from the CI run of a clean clone on 25 December 2026: the two-tone
-bench of signoff/mixer.toml at tt, ss_cold and ff_hot, its headroom bench at ss_cold, and
-signoff/crossings.toml for the crossings' two-tone runs and for every other column at the rest. Every transient starts from the
-settled state of the AC-coupled gates.
+The figures below come from the CI run of commit e093da2 on a clean clone on 25 December 2026,
+with every leaf extracted: the two-tone bench of signoff/mixer.toml at tt, ss_cold and ff_hot,
+its headroom bench at ss_cold, and signoff/crossings.toml for the crossings' two-tone runs and
+for every other column at the rest. The troughs come from ``make dynamic`` on the same tree.
+Every transient starts from the settled state of the AC-coupled gates. The sections "Before and
+after the saturated bias", "Mismatch" and "Code sweep at the extreme corners" keep the runs they
+name, made with the four core cells extracted and the rest from the schematic.
 
 Whole mixer and headroom
 ------------------------
@@ -20,8 +23,8 @@ Whole mixer and headroom
 The saturation margins are the least Vds - Vdsat over 10 ns with the LO running and RF at rest,
 for every Gm device and for each quad switch while it carries more than half of its pair's
 current, given as Gm devices / switches. The troughs are the same figures under the -20 dBm
-two-tone and under a -10 dBm tone; they are printed, not judged, and run only at ss_cold and
-ff_hot_low, where this note and the pending list read them. Gain and IIP3 are at the part's
+two-tone and under a -10 dBm tone; they are printed, not judged, and ``make dynamic`` runs them
+at ss_cold and ff_hot_low, where this note and the pending list read them. Gain and IIP3 are at the part's
 code (code 1). Main current, bleed and switch pair are per side at rest: the bleed is the sum of
 one side's bleed devices, and a switch pair joins one Gm drain to one IF node.
 
@@ -40,85 +43,85 @@ one side's bleed devices, and a switch pair joins one Gm drain to one IF node.
      - Switch pair
      - Commutation
      - Peak terminal
-   * - tt
-     - 5.75 dB
-     - +3.32 dBm
-     - +199.8 / +182.2 mV
-     - +108.2 mV
+* - tt
+     - 5.74 dB
+     - +3.16 dBm
+     - +192.6 / +189.1 mV
+     - +108.1 mV
      - not run
      - not run
-     - 2.05 mA
-     - 1.69 mA
-     - 0.183 mA
-     - 3.6 %
-     - 1.28 V
+     - 1.02 mA
+     - 3.38 mA
+     - 0.182 mA
+     - 2.7 %
+     - 1.20 V
    * - ss_cold
      - 6.48 dB
-     - +2.44 dBm
-     - +169.4 / +83.8 mV
-     - +90.4 mV
-     - +32.9 / -45.3 mV
-     - -30.0 / -119.9 mV
+     - +2.40 dBm
+     - +163.0 / +90.5 mV
+     - +90.1 mV
+     - +29.4 / -38.3 mV
+     - -31.9 / -113.8 mV
      - 1.82 mA
      - 1.40 mA
-     - 0.215 mA
+     - 0.214 mA
      - 2.7 %
-     - 1.33 V
+     - 1.20 V
    * - ff_hot
-     - 4.65 dB
-     - +3.35 dBm
-     - +124.5 / +310.7 mV
-     - +109.7 mV
+     - 4.63 dB
+     - +3.19 dBm
+     - +125.0 / +317.1 mV
+     - +109.6 mV
      - not run
      - not run
      - 2.24 mA
      - 1.96 mA
      - 0.147 mA
-     - 2.7 %
+     - 3.6 %
      - 1.32 V
    * - ss_hot
-     - 3.45 dB
-     - +3.97 dBm
-     - +99.8 / +179.6 mV
-     - +35.9 mV
+     - 3.43 dB
+     - +3.71 dBm
+     - +93.6 / +184.2 mV
+     - +35.8 mV
      - not run
      - not run
      - 1.88 mA
      - 1.46 mA
      - 0.215 mA
-     - 3.6 %
-     - 1.18 V
+     - 4.1 %
+     - 1.13 V
    * - ff_hot_low
-     - 4.08 dB
-     - +3.40 dBm
-     - +121.1 / +125.1 mV
-     - +60.7 mV
-     - +9.2 / +32.5 mV
-     - -46.0 / -24.9 mV
+     - 4.07 dB
+     - +3.24 dBm
+     - +121.6 / +130.6 mV
+     - +60.6 mV
+     - +5.2 / +38.5 mV
+     - -49.4 / -18.5 mV
      - 2.06 mA
      - 1.68 mA
      - 0.195 mA
-     - 3.6 %
-     - 1.12 V
+     - 4.5 %
+     - 1.08 V
    * - ff_cold
-     - 7.67 dB
-     - +1.84 dBm
-     - +245.5 / +186.9 mV
-     - +193.1 mV
+     - 7.66 dB
+     - +1.79 dBm
+     - +247.0 / +196.2 mV
+     - +192.9 mV
      - not run
      - not run
-     - 2.24 mA
-     - 1.98 mA
-     - 0.130 mA
+     - 2.23 mA
+     - 1.99 mA
+     - 0.129 mA
      - 2.7 %
-     - 1.40 V
+     - 1.32 V
 
 The commutation window is the share of the LO period in which both switches of a pair carry
 more than 10 % of its current, aimed at 15 % at most. The peak terminal voltage is the largest
 Vgs, Vgd or Vgb of any lv MOS over a two-tone transient, against 1.65 V (SG13G2 Process
 Specification, section 2, Process Control Parameters). The -10 dBm trough is listed as
-``dynamic`` in the pending list. Gain at code 8 reads 3.53 dB at ss_hot, 4.17 dB at ff_hot_low
-and 7.75 dB at ff_cold.
+``dynamic`` in the pending list. Gain at code 8 reads 3.51 dB at ss_hot, 4.16 dB at ff_hot_low
+and 7.74 dB at ff_cold.
 
 The bleed takes more of the main current at the fast corners, because its master follows the
 supply through its mirror chain (design failure "Bleed master follows the supply through its
@@ -183,9 +186,10 @@ Leaf benches
 ------------
 
 The follower bench carries the mixer's rest current of 0.37 mA per side with 0.2 V peak per side
-at the load. Bias saturation is the least Vds - Vdsat at rest over the 48 current sources,
+at the load. Bias saturation is the least Vds - Vdsat at rest over the current sources,
 mirrors and tails of mixer_bias, mixer_lo_buffer, mixer_if_buffer and the DAC units that the
-bias bench finds in the netlist, with the device that sets it.
+bias bench finds in the netlist, 173 fingers now that every leaf is extracted, with the device
+that sets it.
 
 .. list-table::
    :header-rows: 1
@@ -199,51 +203,51 @@ bias bench finds in the netlist, with the device that sets it.
      - Bleed master
      - LO tail
    * - tt
-     - 0.389 V
-     - 3.05 mA
+     - 0.383 V
+     - 3.08 mA
      - 278 mV
-     - -1.86 dB
-     - +111.1 mV (LO tail)
+     - -1.80 dB
+     - +111.0 mV (LO tail)
      - 140 uA
      - 2.81 mA
    * - ss_cold
-     - 0.365 V
-     - 2.66 mA
+     - 0.360 V
+     - 2.69 mA
      - 118 mV
-     - -1.77 dB
-     - +21.7 mV (XMP3)
+     - -1.71 dB
+     - +21.5 mV (XMP3)
      - 117 uA
      - 2.41 mA
    * - ff_hot
-     - 0.403 V
-     - 3.39 mA
-     - 443 mV
-     - -1.96 dB
-     - +106.3 mV (LO tail)
+     - 0.397 V
+     - 3.41 mA
+     - 442 mV
+     - -1.89 dB
+     - +106.2 mV (LO tail)
      - 160 uA
-     - 3.13 mA
+     - 3.12 mA
    * - ss_hot
-     - 0.337 V
-     - 2.80 mA
+     - 0.333 V
+     - 2.83 mA
      - 120 mV
-     - -2.05 dB
-     - +38.3 mV (LO tail)
+     - -1.98 dB
+     - +38.2 mV (LO tail)
      - 122 uA
      - 2.54 mA
    * - ff_hot_low
-     - 0.347 V
-     - 3.04 mA
+     - 0.342 V
+     - 3.06 mA
      - 217 mV
-     - -2.06 dB
-     - +62.7 mV (LO tail)
-     - 141 uA
+     - -1.99 dB
+     - +62.6 mV (LO tail)
+     - 140 uA
      - 2.89 mA
    * - ff_cold
-     - 0.439 V
-     - 3.32 mA
-     - 431 mV
-     - -1.65 dB
-     - +142.0 mV (XMNQ2)
+     - 0.431 V
+     - 3.35 mA
+     - 430 mV
+     - -1.59 dB
+     - +199.1 mV (LO tail)
      - 163 uA
      - 3.16 mA
 
@@ -261,8 +265,10 @@ only the procedure and the held code. ``make iip2-mismatch`` runs the iip2 bench
 same sample, with the quad's own term (note "Error and noise model"). The bench now runs at the
 part's code. The run below was made at code 8 on the saturated-switch design before the bias
 fix, on 25 December 2026, and took about 30 minutes on two cores, beside other runs; it was not
-repeated. In the CI run the 4 samples of iip2_model_error read errors of 0.62 to 7.08 dB at the
-part's code.
+repeated. In the CI run of commit 72c8d7c (core extracted) the 4 samples of iip2_model_error
+read errors of 0.62 to 7.08 dB at the part's code, and in that of commit e093da2 (every leaf
+extracted) 6.08 to 11.71 dB, the model reading under the transistors (53.3 to 58.6 dBm on
+transistors, 44.6 to 59.3 dBm from the model).
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,10 @@
 Design review
 =============
 
+Figures that name the CI run of 25 December 2026 without a commit come from the clean-clone run
+of commit 72c8d7c, with the four core cells extracted and the bias, LO buffer and IF buffer from
+the schematic. Figures of the whole drawn macro name commit e093da2.
+
 Findings R1 to R14 come from the design review of the mixer plan, which was made by hand
 calculation before any simulation. Each line gives the case that failed on the plan, the fix
 that the design carries, and the run that covers it. "Waits" means the test belongs to work
@@ -203,8 +207,8 @@ Findings K1 to K5 and H1 to H9
 ------------------------------
 
 K1 to K5 come from the review of the drawn core and the model, which ran the CI run's own decks.
-H1 to H9 come from the review of the plan for the whole macro and the I/Q pair, which is not
-built yet, so most of them wait for that work.
+H1 to H9 come from the review of the plan for the whole macro and the I/Q pair. The macro is
+built (H1, H7 to H9); the I/Q pair is not, so H2 to H6 wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +247,8 @@ built yet, so most of them wait for that work.
    * - H1
      - Moving the termination out of mixer_gm doubles the gate swing on every bench that drives mixer_gm alone.
      - serious
-     - Those benches put mixer_rf_term in front of mixer_gm.
-     - Waits for mixer_rf_term (the whole macro).
+     - mixer_rf_term is a leaf of its own, and gm_alone, the model's gate transfer, mixer_gm's leaf bench and the LO swing bench put it in front of mixer_gm.
+     - Covered now: with the termination moved and the bias still from the schematic, gm_alone read gm_cancellation 7.201 dB and gm_model_error 0.377 dB at tt, against 7.20 and 0.376 dB before (``signoff sim signoff/mixer.toml gm_alone --corner tt``, 25 December 2026); the runs are deterministic, so these are the same within their printed digits. mixer_gm's leaf bench prints the gate-to-EMF ratio, -6.06 dB at tt. With mixer_bias drawn as well, the CI run of commit e093da2 reads 7.07 and 0.37 dB, because the drawn bias moves the DAC reference by about 1 % (design failure "Wider fingers change a mirror's ratio").
    * - H2
      - Nothing shows that the LO divider drives the LO buffers as they need.
      - serious
@@ -279,12 +283,12 @@ built yet, so most of them wait for that work.
      - The macro's gain row ran at tt alone.
      - minor
      - The macro's row runs at every corner.
-     - Waits for the whole macro (signoff/mixer_macro.toml).
+     - Covered now: row gain_macro of signoff/mixer_macro.toml on the extracted macro, 4.60 dB worst (ff_hot), 5.71 dB at tt and 6.45 dB at ss_cold (CI run of commit e093da2), with IIP3 and the LO at the quad gates printed beside it.
    * - H9
      - The power figures disagreed with each other.
      - minor
      - One set of figures from a measured run.
-     - Row power in the CI run (README and datasheet take it from there).
+     - Row power in the CI run of commit e093da2, 11.63 mW at tt with every leaf extracted; the README and the datasheet take it from there.
 
 Findings L1 to L8
 -----------------
@@ -322,8 +326,8 @@ says otherwise.
    * - L4
      - The remaining work would push CI towards its hard limit.
      - serious
-     - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, the headroom troughs run only at ss_cold and ff_hot_low, the rest margins at ss_cold come from the mixer's own headroom run, and ``make signoff`` holds every ngspice run of the mixer and the crossings to one slot a core.
-     - The CI wall time that .ci/run prints, 1,689 s on a clean clone against the 30-minute aim (1,716 and 1,838 s in runs of the two commits before, which hold the same benches but for iip2), and the note "Simulation time" with the CPU of every bench at tt. ci_time has left the pending list.
+     - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, ``make signoff`` holds every ngspice run of the mixer, the crossings and the macro to one slot a core, the rest margins at ss_cold come from the mixer's own headroom run, and the stack troughs, which feed no row, run in ``make dynamic``. Tails and mirrors are drawn with as few fingers as their diodes' finger width allows.
+     - One two-tone run with every leaf extracted was timed before the configurations changed: 177 s against 87 s, with 911 devices against 507 (note "Simulation time"). The clean-clone CI run of commit e093da2 took 3,676 s against the 45-minute aim for the whole macro, under the 120-minute limit; the aim is missed and listed as ``ci_time``.
    * - L5
      - The model's IIP3 agreement is close to a tautology, because the back end is calibrated from a code-0 run at the same corner.
      - minor

@@ -480,3 +480,13 @@ Net names of the flattened macro in lower case
 
 Magic names a net that is labelled only in the macro's top cell in lower case, so the wiring
 script found no capacitance on GM_P, LOB_P or IFL_P. Net names are now compared without case.
+
+Settling took five short runs on one sample
+-------------------------------------------
+
+With every leaf extracted, the model bench failed on mismatch sample 8 at tt: the quad gates
+were still 1.4 mV off their bias after the four LO-only runs that the settling allowed (1 mV is
+the tolerance). The gate offsets had gone -38.9, -5.4, +0.3 and -1.4 mV while the LO buffer's
+gate moved by 1 mV, so the per-gate secant steps were pulling against each other. A fifth run
+brings every gate within 0.23 mV. The settling now allows six runs; a start that settles in
+fewer is unchanged.

@@ -128,8 +128,8 @@ take 31,333 um2 of it.
 Figures
 -------
 
-From ``signoff run signoff/CELL.toml`` in the CI run of @@DATE@@ (extracted, at tt, ss_cold
-and ff_hot).
+From ``signoff run signoff/CELL.toml`` in the CI run of commit e093da2 (extracted, at tt, ss_cold
+and ff_hot; the macro's wiring is its pex figure).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,51 @@ and ff_hot).
      - Wiring
      - Row of its configuration
      - Worst
-@@LEAF_TABLE@@
+   * - mixer_rf_term
+     - 216 um2
+     - 7.8 fF
+     - input return loss at 2.5 GHz against 100 ohm, at least 15 dB
+     - 21.9 dB (ss_cold)
+   * - mixer_gm
+     - 9300 um2
+     - 676 fF
+     - transconductance at 2.5 GHz, drains held at 0.3 V, at least 10.4 mS
+     - 11.72 mS (ff_hot)
+   * - mixer_quad
+     - 6731 um2
+     - 347 fF
+     - conversion current gain at 0.37 mA per side, at least 0.56
+     - 0.606 (ff_hot)
+   * - mixer_lo_buffer
+     - 5346 um2
+     - 498 fF
+     - LO at the outputs on 120 fF per side, least peak per side, at least 0.35 V
+     - 0.378 V (ss_cold)
+   * - mixer_load
+     - 1281 um2
+     - 42 fF
+     - IF pole with 0.37 mA per side, at least 0.6 GHz
+     - 0.780 GHz (ss_cold)
+   * - mixer_if_buffer
+     - 4535 um2
+     - 541 fF
+     - follower gain at 250 MHz into 1 kohm and 0.5 pF, at least -2.2 dB
+     - -1.97 dB (ff_hot)
+   * - mixer_bias
+     - 3234 um2
+     - 323 fF
+     - least Vds - Vdsat of the cell's mirrors at rest, at least 0 mV
+     - +21.5 mV (ss_cold, MP3)
+   * - mixer_trim_dac
+     - 690 um2
+     - 96 fF
+     - monotonic over codes 0 to 15
+     - met at every corner
+   * - mixer (macro)
+     - 49,848 um2
+     - 2,757 fF
+     - conversion gain of the extracted macro, at least 3 dB
+     - 4.60 dB (ff_hot)
 
 Wiring budgets
 --------------
@@ -147,7 +191,7 @@ Wiring budgets
 ``make wiring`` extracts every leaf and the macro and prints the macro's own wiring on its signal
 nets, the macro's total on a net less what the leaves carry on it themselves. The Gm drains are
 judged whole, as before, and the two RF routes against each other. Figures from the CI run of
-@@DATE@@ (layout/wiring.py).
+commit e093da2 (layout/wiring.py).
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +199,18 @@ judged whole, as before, and the two RF routes against each other. Figures from 
    * - Net
      - Budget
      - Figure
-@@WIRING_TABLE@@
+   * - LOB_P, LOB_N, added
+     - at most 25 fF each
+     - 0.57 and 0.28 fF
+   * - IFL_P, IFL_N, added
+     - at most 30 fF each
+     - 11.23 and 11.45 fF
+   * - GM_P, GM_N, whole net
+     - at most 40 fF each
+     - 34.54 and 34.26 fF
+   * - RF_P against RF_N, whole net
+     - within 2 fF
+     - 31.69 and 31.27 fF, 0.42 fF apart
 
 LOB_P carries more than LOB_N because the VB_QUAD strap crosses under its drop only.
 

@@ -260,7 +260,7 @@ of the circuit is counted at that frequency through the held path. We leave out:
 
 The first two can only add noise, so the mixer's DSB figure is expected above the estimate.
 
-The figures below come from the noise bench in the CI run of 25 December 2026, on the extracted
+The figures below come from the noise bench in the CI run of commit 72c8d7c (25 December 2026), on the extracted
 core at the part's code, with the saturated bias. Each noise figure is an estimate from ``.noise``
 with the switches held, referred with the conversion gain of the same corner.
 
@@ -313,7 +313,7 @@ two cores when it runs alone, most of it in the transient.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from the CI run of 25 December 2026 on the extracted core with the
+The figures below are from the CI run of commit 72c8d7c (25 December 2026) on the extracted core with the
 saturated bias, at tt: the benches gm_alone and model for the model, gm_alone for the
 drains-held transconductor, and codesweep for the whole mixer on transistors.
 
@@ -357,7 +357,7 @@ Under mismatch the project row iip2_model_error compares the model's IIP2 with t
 IIP2 of the extracted core on the same 4 samples at tt, at most 6 dB with an aim of 3 dB. It
 read 0.67 to 1.40 dB on the design before the saturated-switch redesign, missed at 16.5 dB on
 that design at code 8, and reads 0.62 to 7.08 dB at the part's code with the saturated bias
-(CI run of 25 December 2026), where it stands in the pending list after three recorded
+(CI run of commit 72c8d7c, 25 December 2026; 11.71 dB with every leaf extracted in that of commit e093da2), where it stands in the pending list after three recorded
 attempts. Before the quad's own term was taken in, the model read 6 to 31 dB
 above the transistors in 9 of 10 samples on the schematic of the first design.
 
