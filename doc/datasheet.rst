@@ -480,14 +480,15 @@ with every leaf extracted.
 Left, the fundamental and the worse IM3 at the IF against input power per tone at tt, with the
 slope-1 and slope-3 lines fitted from -30 to -20 dBm. Right, the IIP3 that each level gives, at
 tt and at ss_cold, from ``make pinsweep`` (``signoff sim signoff/mixer.toml pinsweep --corner
-tt,ss_cold``) on the extracted core at the part's code.
+tt,ss_cold``) with every leaf extracted, at the part's code.
 
-At tt the IM3 keeps a slope within 0.1 of 3 up to -20 dBm per tone, and the IIP3 read from a
-level falls from +3.68 dBm at -35 dBm to +3.32 dBm at -20 dBm. At ss_cold the slope reaches 3.18
-between -25 and -20 dBm, so the 3:1 region ends near -25 dBm, and the IIP3 falls from
-+3.19 dBm to +2.44 dBm at -20 dBm. The IIP3 rows are read at -20 dBm, so at ss_cold they stand
-about 0.75 dB under the small-signal intercept, against 0.37 dB at tt. Above -15 dBm both
-corners compress.
+At tt the IM3 rises by 3.14, 3.06 and 3.09 dB per dB over the three 5 dB steps from -35 to
+-20 dBm per tone, and the IIP3 read from a level falls from +3.80 dBm at -35 dBm to +3.16 dBm at
+-20 dBm. At ss_cold the slope reaches 3.18 between -25 and -20 dBm, so the 3:1 region ends near
+-25 dBm, and the IIP3 falls from +3.41 dBm to +2.40 dBm at -20 dBm. The IIP3 rows are read at
+-20 dBm, so at ss_cold they stand about 1.0 dB under the small-signal intercept, against 0.64 dB
+at tt. Above -15 dBm both corners compress. The sweep is ``make pinsweep`` on the tree of commit
+2b900a3 with every leaf extracted (2,267 s of CPU for both corners).
 
 .. image:: macro_layout.png
    :width: 40%

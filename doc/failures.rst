@@ -490,3 +490,14 @@ the tolerance). The gate offsets had gone -38.9, -5.4, +0.3 and -1.4 mV while th
 gate moved by 1 mV, so the per-gate secant steps were pulling against each other. A fifth run
 brings every gate within 0.23 mV. The settling now allows six runs; a start that settles in
 fewer is unchanged.
+
+The isolated p-wells cannot be judged with their isolbox
+--------------------------------------------------------
+
+With the kit's isolbox elements XIBP and XIBN in the mixer_if_buffer schematic, LVS of the drawn
+cell stopped at "isolbox, which is neither a defined subcircuit nor a device of the kit", and
+signoff refused Magic's extraction of the cell, so its row had no netlist. The wells stay drawn
+(nBuLay under an N-well ring on VDD, each follower's body tied to its output), and the two
+elements left the schematic. Their junctions, about 100 fF on each IF node, are then not
+simulated; on the schematic they moved the follower gain by 0.012 to 0.015 dB. The item stands
+in the pending list as ``isolbox``, with that comparison as its own check.

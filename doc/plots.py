@@ -70,11 +70,15 @@ class Log:
 
 
 def netlist_kind(cells):
-    """The extracted core or the schematic, from the cells that signoff wrote beside the log."""
+    """Every leaf extracted, some of them or none, from the cells that signoff wrote beside the log."""
     if not cells.is_file():
         raise PlotError(f"{cells}: missing, so the run's netlist is not known")
     text = cells.read_text(errors="replace")
-    return "extracted core" if re.search(r"(?m)^\* \w+, extracted by ", text) else "schematic"
+    listed = re.findall(r"(?m)^\* (mixer_\w+)(, extracted by .*)?$", text)
+    extracted = [cell for cell, how in listed if how]
+    if not extracted:
+        return "schematic"
+    return "every leaf extracted" if len(extracted) == len(listed) else "extracted core"
 
 
 def run_log(build, config, bench, corner, name):
@@ -85,7 +89,7 @@ def provenance(logs):
     """One caption phrase for logs of one command: the command, the netlist and the dates."""
     kinds = sorted({log.netlist for log in logs})
     if len(kinds) != 1:
-        raise PlotError("logs of one curve mix the extracted core and the schematic: "
+        raise PlotError("logs of one curve mix netlists of different kinds: "
                         + ", ".join(f"{log.path} ({log.netlist})" for log in logs))
     dates = sorted({log.date for log in logs})
     when = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"

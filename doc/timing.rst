@@ -98,8 +98,9 @@ is the same bench with the four core cells extracted, from this note's previous 
      - 4, 22, 4 and 4 s
      - operating points and short transients of parts of the mixer
 
-The diagnose bench (581 s before) and ``make pinsweep`` (1,101 s before) are not part of CI and
-were not run again.
+``make pinsweep``, which is not part of CI, took 2,267 s of CPU for its two corners (1,101 s
+before), and ``make dynamic`` runs the troughs at two corners. The diagnose bench (581 s before)
+is not part of CI and was not run again.
 
 CI wall time
 ------------

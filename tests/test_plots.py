@@ -126,3 +126,15 @@ def test_corner_runs_at_two_codes_fail(build, tmp_path):
     run = run_plots(build, tmp_path / "out")
     assert run.returncode != 0
     assert "codes [1, 8]" in run.stderr
+
+
+def test_netlist_kind_of_every_leaf_extracted(tmp_path):
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plots
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench twotone\n* mixer_gm, extracted by Magic\n* mixer_bias, extracted by Magic\n")
+    assert plots.netlist_kind(cells) == "every leaf extracted"
+    cells.write_text(EXTRACTED)
+    assert plots.netlist_kind(cells) == "extracted core"
+    cells.write_text(SCHEMATIC)
+    assert plots.netlist_kind(cells) == "schematic"
