@@ -120,8 +120,8 @@ Every pin is labelled on metal at the macro's edge:
      - top ends of the trunks, both sides
      - TopMetal2
 
-The LEF abstract is CLASS BLOCK, 158.6 um by 314.3 um with its origin on the axis at the bottom
-edge, with each pin on its metal and every other shape of a layer as one obstruction over the
+The LEF abstract is CLASS BLOCK, 158.6 um by 314.3 um, with its origin on the axis 146 um above
+the bottom edge (the top of mixer_gm), with each pin on its metal and every other shape of a layer as one obstruction over the
 whole macro. The macro is 49,848 um2 (0.0498 mm2) against the aim of 0.05 mm2; the eight leaves
 take 31,333 um2 of it.
 

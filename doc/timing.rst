@@ -112,10 +112,17 @@ minutes, most of it the macro's gain row at three corners on two cores. The cros
 1,936 s of checks beside the mixer, and the mixer 3,095 s for its rows and 170 s for its two
 planted faults, which run after the rows. Since that run the macro's configuration runs beside
 the mixer and the crossings on the shared slots, and the stack troughs run only in
-``make dynamic``. The CI run of the final commit of this change is recorded below.
+``make dynamic``.
+
+``.ci/run`` on a clean clone of commit 382ac08, which holds those two changes, took 3,582 s of
+wall time and 25,886 s of CPU (user and system, from ``/usr/bin/time`` around ``.ci/run``), with
+every verdict and every row's figure the same as in the run of e093da2. The mixer took 3,251 s for
+its rows and 221 s for its faults, so the mixer's own benches set the wall time, and the eight
+cores were busy for about 7.2 of every 8 core-seconds.
 
 The run before the leaves were drawn (commit 7472448, the four core cells extracted) took
-1,689 s and 12,295 s of CPU, and runs of the same tree spread by about 7 %. Every row-bearing
+1,689 s and 12,295 s of CPU, and runs of the same tree spread by about 7 %. So every
+whole-mixer run costs about twice what it did (25,886 against 12,295 s of CPU). Every row-bearing
 bench stays in CI, so the aim is missed by the doubled cost of each whole-mixer run and stands
 in the pending list as ``ci_time``. The CPU goes into the MOS fingers (576 of the 911 devices):
 fewer would need the diodes of the LO tail and the IF sinks redrawn with wider fingers and
