@@ -41,8 +41,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/draw.sh
 build/gds/mixer.gds: layout/mixer.tcl layout/common.tcl layout/draw.sh $(LAYOUTS)
 	sh layout/draw.sh mixer
 
-build/lef/mixer.lef: build/gds/mixer.gds layout/lef.sh
-	sh layout/lef.sh mixer
+# draw.sh writes the LEF abstract in the same run
+build/lef/mixer.lef: build/gds/mixer.gds
+	@test -s $@ || { echo "no LEF $@ beside its GDS" >&2; exit 1; }
 
 build/xschem/%.spice: xschem/%.sch
 	sh xschem/netlist.sh $* build/xschem

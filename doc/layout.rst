@@ -5,8 +5,8 @@ Every leaf of the mixer is drawn by a short Magic Tcl script in layout/ with the
 device procedures, and layout/mixer.tcl assembles them into the macro. ``make layout`` runs each
 script through layout/draw.sh, which writes build/gds/CELL.gds and adds the EXTBlock layer over
 the rppd bodies, which Magic does not write. The macro reads its leaves' GDS back unchanged and
-adds only its straps, pins and net names. layout/lef.sh then writes the macro's LEF abstract into
-build/lef/mixer.lef. Neither the GDS nor the LEF is committed. Extraction is capacitance only.
+adds only its straps, pins and net names. draw.sh also writes each cell's LEF abstract, the
+macro's into build/lef/mixer.lef. Neither the GDS nor the LEF is committed. Extraction is capacitance only.
 
 Each leaf has its own configuration of kind analog (signoff/CELL.toml) with the kit's DRC deck,
 LVS, extraction and one row from a leaf bench of that cell alone. The mixer's configuration and

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Draw one cell in Magic from layout/CELL.tcl: sh layout/draw.sh CELL
+# Draw one cell in Magic from layout/CELL.tcl, with its LEF abstract: sh layout/draw.sh CELL
 set -eu
 
 if [ $# -ne 1 ]; then
@@ -21,13 +21,14 @@ if [ ! -f "$magicrc" ]; then
   echo "draw.sh: no Magic rc file $magicrc" >&2
   exit 1
 fi
-mkdir -p "$root/build/gds"
+mkdir -p "$root/build/gds" "$root/build/lef"
 
 # SCRATCH
 # Magic runs in an empty folder, so that no stray .mag file is read in place of a new cell.
 work=$(mktemp -d "${TMPDIR:-/tmp}/draw.$cell.XXXXXX")
 trap 'rm -rf "$work"' EXIT
-rm -f "$gds"
+lef=$root/build/lef/$cell.lef
+rm -f "$gds" "$lef"
 
 # MAGIC
 # The script draws into the empty cell CELL, which is the edit cell. Any Tcl error
@@ -52,6 +53,7 @@ if {[catch {
   load $cell
   select top cell
   gds write {$work/$cell.gds}
+  lef write {$work/$cell.lef} -hide
 } message]} {
   puts stderr "draw.sh: \$message"
   exit 1
@@ -69,6 +71,16 @@ if [ ! -s "$work/$cell.gds" ]; then
   echo "draw.sh: Magic wrote no GDS for $cell" >&2
   exit 1
 fi
+
+# LEF
+# The pins are the labelled ports of the top cell. With -hide every other shape of a layer
+# becomes one obstruction over the whole cell, so a router keeps off the cell's own wiring.
+if ! grep -q "CLASS BLOCK" "$work/$cell.lef" 2>/dev/null; then
+  tail -n 30 "$work/magic.log" >&2
+  echo "draw.sh: Magic wrote no block abstract for $cell" >&2
+  exit 1
+fi
+mv "$work/$cell.lef" "$lef"
 
 # GDS FIX-UP
 # Magic writes rppd without its EXTBlock layer, which the kit's DRC deck needs.

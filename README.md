@@ -165,7 +165,7 @@ must make its row fail there.
 | spice/ | mixer.spice, the hand-written top level, and part.spice, the part's trim code |
 | benches/ | ngspice decks and the drivers of the command benches |
 | ossicle/ | tone measurement, trim procedure, error and noise model, the model's block simulations, simulation helpers |
-| layout/ | Magic scripts of the leaves and of the macro, the build and LEF scripts, the own rule check, the wiring figures and the picture |
+| layout/ | Magic scripts of the leaves and of the macro, the build script, which also writes each LEF abstract, the own rule check, the wiring figures and the picture |
 | signoff/ | the configurations, the locked corners and rows, and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | datasheet and its plot script, design review table, design notes, cancellation records, plots |
