@@ -501,3 +501,24 @@ signoff refused Magic's extraction of the cell, so its row had no netlist. The w
 elements left the schematic. Their junctions, about 100 fF on each IF node, are then not
 simulated; on the schematic they moved the follower gain by 0.012 to 0.015 dB. The item stands
 in the pending list as ``isolbox``, with that comparison as its own check.
+
+First DRC and LVS slips of the new drawings
+-------------------------------------------
+
+The kit's deck and LVS caught these in the first runs of the new cells, and each was mended in the
+script:
+
+- mixer_lo_buffer: the LOB pins on TopMetal1 were 1.46 um tall, under TM1.a (1.64 um); lone via
+  pads and free resistor heads were under the Metal2 and Metal3 minimum areas; two jogs at the
+  axis left 10 nm notches against their pads. The decoupling capacitor's VSS plate reached the
+  left VSS pin on its own Metal5 strap but touched no other VSS metal, so LVS found VSS open; a
+  Metal5 bridge along the top edge joins it to the filter capacitor's plate.
+- mixer_if_buffer: head pads on the free resistor ends under the Metal2 minimum area (M2.d), the
+  ring tie's contact strips meeting at the corners (Cnt.b), and the IFL TopMetal1 strip meeting
+  the plate's TopMetal1 at a step (TM1.a). The pads were extended, the side strips end 0.3 um
+  short, and the strip runs 2 um into the plate.
+- mixer_trim_dac: the new Metal3 exits of TRIM1 to TRIM3 put a 0.6 um tall Metal2 pad 0.05 um from
+  the inverter chain's Metal2 line (M2.b). The pad is now 0.3 um tall and sits 0.06 um lower.
+- mixer: a Metal3 pad of the IAUX stack was under the minimum area (M3.d), and the Gm VDD strap's
+  TopMetal2 pad came 1 um from the VSS trunk (TM2.b, 2 um). The pad was enlarged and the strap
+  drops to TopMetal1 at 67.5 um from the axis.
