@@ -33,7 +33,9 @@ Ports
      - LO, AC-coupled inside the macro
    * - IF_P, IF_N
      - output
-     - IF from source followers, each for 1 kohm to the next stage's virtual ground and 0.5 pF
+     - IF from source followers, each for 1 kohm to a common node and 0.5 pF, the common node
+       drawing no DC current from the pins (an AC-coupled next stage, or a virtual ground at the
+       pins' own DC level)
    * - IREF
      - input
      - 50 uA into the pin, flat over temperature
@@ -58,7 +60,8 @@ Operating range and test conditions
    * - LO
      - 2.25 GHz trapezoid with 40 ps edges, 0.6 V peak-to-peak EMF per side from 50 ohm
    * - IF
-     - 250 MHz, into 1 kohm per side to a common node and 0.5 pF per side
+     - 250 MHz, into 1 kohm per side to a common node and 0.5 pF per side. The common node has
+       no DC path, so the load draws no DC current from the IF pins.
    * - Corners
      - tt (1.2 V, 27 C); ss_cold (ss, 1.08 V, -40 C, wcs passives); ff_hot (ff, 1.32 V, 85 C, bcs passives)
    * - Crossings
@@ -178,7 +181,9 @@ give the worst of tt, ss_cold and ff_hot, and the crossing rows the worst of all
      - ss_hot
      - extracted
      - signoff/crossings.toml, twotone, row gain_crossing_trimmed
-   * - IIP3 at the procedure's code, every corner
+   * - IIP3 at the procedure's code, worst of tt, ss_cold and ff_hot. Fast MOS at -40 C reads
+       lower, +1.79 dBm at ff_cold (signoff/crossings.toml, twotone, same run and code), and
+       fast MOS at 1.08 V and -40 C is not among the project's runs
      - at least 0 dBm
      - +2.40 dBm
      - ss_cold
@@ -208,7 +213,9 @@ give the worst of tt, ss_cold and ff_hot, and the crossing rows the worst of all
      - tt
      - model and extracted mixer_gm
      - gm_alone
-   * - Input 1 dB compression
+   * - Input 1 dB compression, worst of tt, ss_cold and ff_hot, the only corners where it is
+       run. Fast MOS at -40 C, where IIP3 reads lower, is not among its runs, at 1.32 V
+       (ff_cold) or at 1.08 V
      - at least -10 dBm
      - -7.44 dBm
      - ss_cold
@@ -262,7 +269,7 @@ give the worst of tt, ss_cold and ff_hot, and the crossing rows the worst of all
      - tt
      - model and extracted mixer_gm
      - gm_alone, project row gm_model_error
-   * - Supply power, LO running
+   * - Supply power, LO running, with an IF load that draws no DC current from the IF pins
      - at most 12 mW
      - 11.63 mW
      - tt

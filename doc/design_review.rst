@@ -290,14 +290,14 @@ built (H1, H7 to H9); the I/Q pair is not, so H2 to H6 wait for it.
      - One set of figures from a measured run.
      - Row power in the CI run of commit e093da2, 11.63 mW at tt with every leaf extracted; the README and the datasheet take it from there.
 
-Findings L1 to L8
+Findings L1 to L9
 -----------------
 
 L1 to L8 come from the review of the saturated-switch design and of the plan for the rest of
 the work, which read the netlists, benches and crossing logs and checked its serious findings
 with an operating point of the whole mixer on the extracted core. The figures below come from
 the CI run of a clean clone on 25 December 2026 (extracted core, the part's code) unless a line
-says otherwise.
+says otherwise. L9 was raised later against the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +348,8 @@ says otherwise.
      - minor
      - The IF buffer, quad and load leaf benches carry the mixer's rest current of 0.37 mA per side (the quad's IF nodes sit at the load's rest level), and bias_leaf loads IB_LO with the LO buffer and prints the bleed reference and the LO feed with their margins.
      - Rows follower_sink (+117.6 mV, ss_cold), current_gain (0.606, ff_hot) and if_pole (0.78 GHz, ss_cold); the bias bench's row bias_saturation.
+   * - L9
+     - The power, IIP3 and P1dB rows held under fewer conditions than the documents gave.
+     - minor
+     - The documents name the IF load's DC condition and the corners behind each worst figure.
+     - Documents only, no new run.

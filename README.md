@@ -41,12 +41,12 @@ bcs passives). The crossings add ss_hot (ss, 1.08 V, 85 C, bcs), ff_hot_low (ff,
 | Conversion gain of the extracted macro, every corner | at least 3 dB | 4.60 dB | ff_hot | extracted macro | met |
 | Conversion gain where the ranges cross, code 8 | at least 3 dB | 3.51 dB | ss_hot | extracted | met |
 | The same at the part's code | at least 3 dB | 3.43 dB | ss_hot | extracted | met |
-| IIP3 at the procedure's code, every corner | at least 0 dBm | +2.40 dBm | ss_cold | extracted | met |
+| IIP3 at the procedure's code, worst of tt, ss_cold and ff_hot. Fast MOS at -40 C reads lower, +1.79 dBm at ff_cold in the crossings' two-tone run at the same code, and fast MOS at 1.08 V and -40 C is not among the project's runs | at least 0 dBm | +2.40 dBm | ss_cold | extracted | met |
 | IIP3 at the procedure's code, 4 mismatch samples | at least 0 dBm | +2.55 dBm | tt | extracted | met |
 | IIP3 after trim, extracted core | at least -1 dBm | +3.16 dBm | tt | extracted | met |
 | IIP3 gain over the auxiliary pair disabled | at least 3 dB | +0.25 dB | tt | extracted | missed, out of reach |
 | The same, transconductor alone | none | +7.07 dB (model), +7.51 dB (transistors) | tt | model, extracted mixer_gm | printed |
-| Input 1 dB compression | at least -10 dBm | -7.44 dBm | ss_cold | extracted | met |
+| Input 1 dB compression, worst of tt, ss_cold and ff_hot, the only corners where it is run. Fast MOS at -40 C, where IIP3 reads lower, is not among its runs, at 1.32 V (ff_cold) or at 1.08 V | at least -10 dBm | -7.44 dBm | ss_cold | extracted | met |
 | Code loss, every corner | at most 1 dB | 0.019 dB | ss_cold | model | met |
 | Code loss, 10 mismatch samples | at most 1 dB | 0.016 dB | tt sample 10 | model | met |
 | Model's loss at the code found on transistors | at most 1 dB | 0.028 dB | ss_cold | model | met |
@@ -55,7 +55,7 @@ bcs passives). The crossings add ss_hot (ss, 1.08 V, 85 C, bcs), ff_hot_low (ff,
 | The transistors' code-0 IIP3 as the same prediction | none | 0.248 dB | tt | extracted | printed |
 | Model's transconductor, best code over code 0 | at least 6 dB | 7.07 dB | tt | model | met |
 | Model's transconductor against mixer_gm, drains held | at most 1 dB | 0.37 dB | tt | model, extracted mixer_gm | met |
-| Supply power, LO running | at most 12 mW | 11.63 mW | tt | extracted | met |
+| Supply power, LO running, with an IF load that draws no DC current from the IF pins | at most 12 mW | 11.63 mW | tt | extracted | met |
 | Least Vds - Vdsat, LO running, RF at rest (every Gm device, each switch while it carries more than half its pair's current) | at least 0 mV | +90.5 mV | ss_cold | extracted | met |
 | The same, every corner and crossing | at least 0 mV | +90.5 mV | ss_cold | extracted | met |
 | Main devices at rest, LO at its mean, every corner and crossing | at least 0 mV | +35.8 mV | ss_hot | extracted | met |
@@ -104,7 +104,7 @@ failures ("Design failures") and the CPU time of each bench ("Simulation time").
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RF_P, RF_N | input | RF, 100 ohm across the pins, AC-coupled to the gates |
 | LO_P, LO_N | input | LO, AC-coupled inside the macro |
-| IF_P, IF_N | output | IF, source-follower outputs for 1 kohm and 0.5 pF per side |
+| IF_P, IF_N | output | IF, source-follower outputs for 1 kohm and 0.5 pF per side, the load's common node drawing no DC current from the pins (an AC-coupled next stage, or a virtual ground at the pins' own DC level) |
 | IREF | input | 50 uA into the pin, flat over temperature |
 | TRIM0 to TRIM3 | input | static CMOS trim code, TRIM3 is the MSB, code 0 turns the auxiliary pair off |
 
