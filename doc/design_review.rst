@@ -327,7 +327,7 @@ says otherwise. L9 was raised later against the README and the datasheet.
      - The remaining work would push CI towards its hard limit.
      - serious
      - The layout rows read twotone and trim, the trim bench runs only the procedure and the held code on a mismatch sample, ``make signoff`` holds every ngspice run of the mixer, the crossings and the macro to one slot a core, the rest margins at ss_cold come from the mixer's own headroom run, and the stack troughs, which feed no row, run in ``make dynamic``. Tails and mirrors are drawn with as few fingers as their diodes' finger width allows.
-     - One two-tone run with every leaf extracted was timed before the configurations changed: 177 s against 87 s, with 911 devices against 507 (note "Simulation time"). The clean-clone CI runs of commits e093da2, 382ac08 and 828f550 took 3,676 s, 3,582 s and 4,253 s against the 45-minute aim for the whole macro, under the 120-minute limit; the aim is missed and listed as ``ci_time``.
+     - One two-tone run with every leaf extracted was timed before the configurations changed: 177 s against 87 s, with 911 devices against 507 (note "Simulation time"). The clean-clone CI runs of commits e093da2, 382ac08, 828f550 and 780c313 took 3,676 s, 3,582 s, 4,253 s and 4,859 s against the 45-minute aim for the whole macro, under the 120-minute limit; the aim is missed and listed as ``ci_time``.
    * - L5
      - The model's IIP3 agreement is close to a tautology, because the back end is calibrated from a code-0 run at the same corner.
      - minor

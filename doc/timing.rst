@@ -118,9 +118,13 @@ the mixer and the crossings on the shared slots, and the stack troughs run only 
 wall time and 25,886 s of CPU (user and system, from ``/usr/bin/time`` around ``.ci/run``), with
 every verdict and every row's figure the same as in the run of e093da2. The mixer took 3,251 s for
 its rows and 221 s for its faults, so the mixer's own benches set the wall time, and the eight
-cores were busy for about 7.2 of every 8 core-seconds. The final tree, commit 828f550, which
+cores were busy for about 7.2 of every 8 core-seconds. Commit 828f550, which
 only moves the LEF into draw.sh and adds a design note, took 4,253 s and 31,539 s of CPU on a clean
 clone, again with every verdict and row figure the same; it ran beside no other work of ours, and the spread between the three runs (3,582 to 4,253 s) is larger than the 7 % seen before.
+Commit 780c313, which changes only the README, the datasheet and the design review, took
+4,859 s on a clean clone with an empty HOME, the mixer 4,460 s for its rows and 264 s for its
+faults, the crossings 2,293 s and the macro 1,117 s, again with every verdict and row figure the
+same. Its CPU time was not measured, and it too ran beside no other work of ours.
 
 The run before the leaves were drawn (commit 7472448, the four core cells extracted) took
 1,689 s and 12,295 s of CPU, and runs of the same tree spread by about 7 %. So every

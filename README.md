@@ -86,7 +86,7 @@ with every leaf extracted (7.08 dB with the core alone), reading under them, and
 stands after three recorded attempts in doc/iip2_model_error/; on transistors the least of 10 mismatch samples read +47.5 dBm in a run
 at code 8 before the bias fix. Each switch pair carries only 0.13 to 0.215 mA at rest, so at
 -20 dBm per tone its current nears zero at the two-tone envelope's peaks, and that IM3 is in the
-measured IIP3. CI took 4,253 s with every leaf extracted (clean clone of commit 828f550, the same figures), over
+measured IIP3. CI took 4,859 s with every leaf extracted (clean clone of commit 780c313, the same figures), over
 its 45-minute aim (note "Simulation time"). Every open item stands in `signoff/pending` with its figure and reason.
 
 The datasheet in doc/ ("Datasheet") holds the same figures with the run behind each, and its
